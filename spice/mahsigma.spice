@@ -4,7 +4,7 @@
 
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
 
-xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
 xint1 avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc
 + p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib fbp fbpb fbn fbnb x1p x1n int1
