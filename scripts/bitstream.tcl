@@ -222,3 +222,21 @@ proc bitstream::common_mode_error {table pairs reference instants} {
     }
     return $worst
 }
+
+# common mode of one pair less the reference at the given instants, the one
+# farthest from zero, with its sign
+proc bitstream::common_mode_worst {table positive negative reference instants} {
+    if {[llength $instants] == 0} {
+        error "bitstream: no instants for the common mode of $positive and $negative"
+    }
+    set times [dict get $table time]
+    set worst 0.0
+    foreach t $instants {
+        set target [bitstream::value_at $times [dict get $table $reference] $t]
+        set cm [expr {([bitstream::value_at $times [dict get $table $positive] $t] + [bitstream::value_at $times [dict get $table $negative] $t]) / 2 - $target}]
+        if {abs($cm) > abs($worst)} {
+            set worst $cm
+        }
+    }
+    return $worst
+}

@@ -22,19 +22,29 @@ if {[catch {
     set table [bitstream::read_table [file join $env(SIGNOFF_DIR) startup.txt] $columns]
     set times [dict get $table time]
     set half [expr {$env(SIGNOFF_VDD) / 2.0}]
-    set edges [concat [bitstream::crossings $times [dict get $table v(clk)] $half rise] \
-        [bitstream::crossings $times [dict get $table v(clk)] $half fall]]
-    set instants {}
-    foreach edge [lsort -real $edges] {
-        if {$edge - $before_edge >= $from} {
-            lappend instants [expr {$edge - $before_edge}]
+
+    # phi1 ends as clk falls, phi2 as it rises
+    set ends {phi1 {} phi2 {}}
+    foreach phase {phi1 phi2} direction {fall rise} {
+        foreach edge [bitstream::crossings $times [dict get $table v(clk)] $half $direction] {
+            if {$edge - $before_edge >= $from} {
+                dict lappend ends $phase [expr {$edge - $before_edge}]
+            }
         }
     }
+    set instants [lsort -real [concat [dict get $ends phi1] [dict get $ends phi2]]]
     if {[llength $instants] < 10} {
         error "[llength $instants] phase ends after 20 us, expected at least 10"
     }
 
     set worst [bitstream::common_mode_error $table {v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)} v(vcm) $instants]
+    set phase_cm {}
+    foreach ota {int1 int2} pair {{v(xdut.x1p) v(xdut.x1n)} {v(xdut.x2p) v(xdut.x2n)}} {
+        foreach phase {phi1 phi2} {
+            lassign $pair positive negative
+            dict set phase_cm $ota $phase [bitstream::common_mode_worst $table $positive $negative v(vcm) [dict get $ends $phase]]
+        }
+    }
     set cm_low Inf
     set cm_high -Inf
     set tail_low Inf
@@ -57,6 +67,11 @@ if {[catch {
 }
 
 puts [format "cm_error_mv = %.3f" [expr {1e3 * $worst}]]
+foreach ota {int1 int2} {
+    foreach phase {phi1 phi2} {
+        puts [format "%s_cm_%s_mv = %.3f" $ota $phase [expr {1e3 * [dict get $phase_cm $ota $phase]}]]
+    }
+}
 puts [format "ota1_input_cm_min_v = %.4f" $cm_low]
 puts [format "ota1_input_cm_max_v = %.4f" $cm_high]
 puts [format "ota1_tail_vsd_min_v = %.4f" $tail_low]

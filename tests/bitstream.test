@@ -176,4 +176,30 @@ test cm-differential-ignored {a differential state is no common-mode error} -bod
     format %.3f [bitstream::common_mode_error $table {a b} ref {0.2 0.8}]
 } -result 0.000
 
+# signed common mode of one pair, the largest in either order
+test cm-worst-high-last {a high error after a low one is kept with its sign} -body {
+    set table [dict create time {0 1 2} a {1.49 1.49 1.56} b {1.49 1.49 1.56} ref {1.5 1.5 1.5}]
+    format %.3f [bitstream::common_mode_worst $table a b ref {0.5 2}]
+} -result 0.060
+
+test cm-worst-low-last {a low error after a high one is kept with its sign} -body {
+    set table [dict create time {0 1 2} a {1.53 1.53 1.40} b {1.53 1.53 1.42} ref {1.5 1.5 1.5}]
+    format %.3f [bitstream::common_mode_worst $table a b ref {0.5 2}]
+} -result -0.090
+
+test cm-worst-pair-only {the other side of the pair counts half, the differential none} -body {
+    set table [dict create time {0 1} a {2.10 2.10} b {1.00 1.00} ref {1.5 1.5}]
+    format %.3f [bitstream::common_mode_worst $table a b ref {0.5}]
+} -result 0.050
+
+test cm-worst-no-instants {no instants is an error} -body {
+    set table [dict create time {0 1} a {1.5 1.5} b {1.5 1.5} ref {1.5 1.5}]
+    bitstream::common_mode_worst $table a b ref {}
+} -returnCodes error -match glob -result {*no instants*}
+
+test cm-worst-outside {an instant past the record is an error} -body {
+    set table [dict create time {0 1} a {1.5 1.5} b {1.5 1.5} ref {1.5 1.5}]
+    bitstream::common_mode_worst $table a b ref {2.0}
+} -returnCodes error -match glob -result {*outside*}
+
 cleanupTests

@@ -21,62 +21,63 @@ T {Cr 100 fF, halves the cm error each clock} 260 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=ctrl}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=avss}
-C {int2_tg.sym} 0 200 0 0 {name=x1}
-C {lab_pin.sym} 0 200 0 0 {name=l11 lab=rop}
-C {lab_pin.sym} 0 220 0 0 {name=l12 lab=vcm}
-C {lab_pin.sym} 0 240 0 0 {name=l13 lab=p1}
-C {lab_pin.sym} 0 260 0 0 {name=l14 lab=p1b}
-C {lab_pin.sym} 0 280 0 0 {name=l15 lab=avdd}
-C {lab_pin.sym} 0 300 0 0 {name=l16 lab=avss}
-C {int2_tg.sym} 320 200 0 0 {name=x2}
-C {lab_pin.sym} 320 200 0 0 {name=l17 lab=rcp}
-C {lab_pin.sym} 320 220 0 0 {name=l18 lab=vbn}
-C {lab_pin.sym} 320 240 0 0 {name=l19 lab=p1}
-C {lab_pin.sym} 320 260 0 0 {name=l20 lab=p1b}
-C {lab_pin.sym} 320 280 0 0 {name=l21 lab=avdd}
-C {lab_pin.sym} 320 300 0 0 {name=l22 lab=avss}
-C {int2_tg.sym} 640 200 0 0 {name=x3}
-C {lab_pin.sym} 640 200 0 0 {name=l23 lab=ron}
-C {lab_pin.sym} 640 220 0 0 {name=l24 lab=vcm}
-C {lab_pin.sym} 640 240 0 0 {name=l25 lab=p1}
-C {lab_pin.sym} 640 260 0 0 {name=l26 lab=p1b}
-C {lab_pin.sym} 640 280 0 0 {name=l27 lab=avdd}
-C {lab_pin.sym} 640 300 0 0 {name=l28 lab=avss}
-C {int2_tg.sym} 960 200 0 0 {name=x4}
-C {lab_pin.sym} 960 200 0 0 {name=l29 lab=rcn}
-C {lab_pin.sym} 960 220 0 0 {name=l30 lab=vbn}
-C {lab_pin.sym} 960 240 0 0 {name=l31 lab=p1}
-C {lab_pin.sym} 960 260 0 0 {name=l32 lab=p1b}
-C {lab_pin.sym} 960 280 0 0 {name=l33 lab=avdd}
-C {lab_pin.sym} 960 300 0 0 {name=l34 lab=avss}
-C {int2_tg.sym} 1280 200 0 0 {name=x5}
-C {lab_pin.sym} 1280 200 0 0 {name=l35 lab=rop}
-C {lab_pin.sym} 1280 220 0 0 {name=l36 lab=outp}
-C {lab_pin.sym} 1280 240 0 0 {name=l37 lab=p2}
-C {lab_pin.sym} 1280 260 0 0 {name=l38 lab=p2b}
-C {lab_pin.sym} 1280 280 0 0 {name=l39 lab=avdd}
-C {lab_pin.sym} 1280 300 0 0 {name=l40 lab=avss}
-C {int2_tg.sym} 1600 200 0 0 {name=x6}
-C {lab_pin.sym} 1600 200 0 0 {name=l41 lab=rcp}
-C {lab_pin.sym} 1600 220 0 0 {name=l42 lab=ctrl}
-C {lab_pin.sym} 1600 240 0 0 {name=l43 lab=p2}
-C {lab_pin.sym} 1600 260 0 0 {name=l44 lab=p2b}
-C {lab_pin.sym} 1600 280 0 0 {name=l45 lab=avdd}
-C {lab_pin.sym} 1600 300 0 0 {name=l46 lab=avss}
-C {int2_tg.sym} 0 400 0 0 {name=x7}
-C {lab_pin.sym} 0 400 0 0 {name=l47 lab=ron}
-C {lab_pin.sym} 0 420 0 0 {name=l48 lab=outn}
-C {lab_pin.sym} 0 440 0 0 {name=l49 lab=p2}
-C {lab_pin.sym} 0 460 0 0 {name=l50 lab=p2b}
-C {lab_pin.sym} 0 480 0 0 {name=l51 lab=avdd}
-C {lab_pin.sym} 0 500 0 0 {name=l52 lab=avss}
-C {int2_tg.sym} 320 400 0 0 {name=x8}
-C {lab_pin.sym} 320 400 0 0 {name=l53 lab=rcn}
-C {lab_pin.sym} 320 420 0 0 {name=l54 lab=ctrl}
-C {lab_pin.sym} 320 440 0 0 {name=l55 lab=p2}
-C {lab_pin.sym} 320 460 0 0 {name=l56 lab=p2b}
-C {lab_pin.sym} 320 480 0 0 {name=l57 lab=avdd}
-C {lab_pin.sym} 320 500 0 0 {name=l58 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l11 lab=rcp}
+C {lab_pin.sym} -20 200 0 0 {name=l12 lab=p1}
+C {lab_pin.sym} 20 230 0 1 {name=l13 lab=vbn}
+C {lab_pin.sym} 20 200 0 1 {name=l14 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 170 0 1 {name=l15 lab=rcn}
+C {lab_pin.sym} 280 200 0 0 {name=l16 lab=p1}
+C {lab_pin.sym} 320 230 0 1 {name=l17 lab=vbn}
+C {lab_pin.sym} 320 200 0 1 {name=l18 lab=avss}
+T {nmos alone, a pmos half stays off near vbn. Same size as M6 and M8, whose charge on Cr they cancel} 0 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l19 lab=rcp}
+C {lab_pin.sym} -20 400 0 0 {name=l20 lab=p2}
+C {lab_pin.sym} 20 430 0 1 {name=l21 lab=ctrl}
+C {lab_pin.sym} 20 400 0 1 {name=l22 lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l23 lab=rcn}
+C {lab_pin.sym} 280 400 0 0 {name=l24 lab=p2}
+C {lab_pin.sym} 320 430 0 1 {name=l25 lab=ctrl}
+C {lab_pin.sym} 320 400 0 1 {name=l26 lab=avss}
+T {open on p2, ahead of the output side on p2d, so only their own charge reaches ctrl} 0 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MD l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l27 lab=ctrl}
+C {lab_pin.sym} 580 400 0 0 {name=l28 lab=p2b}
+C {lab_pin.sym} 620 430 0 1 {name=l29 lab=ctrl}
+C {lab_pin.sym} 620 400 0 1 {name=l30 lab=avss}
+T {dummy for the ctrl halves of M6 and M8, 1.2u because ctrl takes more than half of their charge} 600 460 0 0 0.2 0.2 {}
+C {int2_tg.sym} 0 600 0 0 {name=x1}
+C {lab_pin.sym} 0 600 0 0 {name=l31 lab=rop}
+C {lab_pin.sym} 0 620 0 0 {name=l32 lab=vcm}
+C {lab_pin.sym} 0 640 0 0 {name=l33 lab=p1d}
+C {lab_pin.sym} 0 660 0 0 {name=l34 lab=p1db}
+C {lab_pin.sym} 0 680 0 0 {name=l35 lab=avdd}
+C {lab_pin.sym} 0 700 0 0 {name=l36 lab=avss}
+C {int2_tg.sym} 320 600 0 0 {name=x3}
+C {lab_pin.sym} 320 600 0 0 {name=l37 lab=ron}
+C {lab_pin.sym} 320 620 0 0 {name=l38 lab=vcm}
+C {lab_pin.sym} 320 640 0 0 {name=l39 lab=p1d}
+C {lab_pin.sym} 320 660 0 0 {name=l40 lab=p1db}
+C {lab_pin.sym} 320 680 0 0 {name=l41 lab=avdd}
+C {lab_pin.sym} 320 700 0 0 {name=l42 lab=avss}
+C {int2_tg.sym} 640 600 0 0 {name=x5}
+C {lab_pin.sym} 640 600 0 0 {name=l43 lab=rop}
+C {lab_pin.sym} 640 620 0 0 {name=l44 lab=outp}
+C {lab_pin.sym} 640 640 0 0 {name=l45 lab=p2d}
+C {lab_pin.sym} 640 660 0 0 {name=l46 lab=p2db}
+C {lab_pin.sym} 640 680 0 0 {name=l47 lab=avdd}
+C {lab_pin.sym} 640 700 0 0 {name=l48 lab=avss}
+C {int2_tg.sym} 960 600 0 0 {name=x7}
+C {lab_pin.sym} 960 600 0 0 {name=l49 lab=ron}
+C {lab_pin.sym} 960 620 0 0 {name=l50 lab=outn}
+C {lab_pin.sym} 960 640 0 0 {name=l51 lab=p2d}
+C {lab_pin.sym} 960 660 0 0 {name=l52 lab=p2db}
+C {lab_pin.sym} 960 680 0 0 {name=l53 lab=avdd}
+C {lab_pin.sym} 960 700 0 0 {name=l54 lab=avss}
+T {output side on p1d and p2d, after the switches at vbn and ctrl have opened} 0 760 0 0 0.2 0.2 {}
 T {Cr refreshed in phi1, across Cc in phi2, away from the decision at the rise of p1} 0 800 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -600 -540 0 0 {name=p2 lab=avss}
@@ -86,6 +87,9 @@ C {iopin.sym} -600 -450 0 0 {name=p5 lab=ctrl}
 C {iopin.sym} -600 -420 0 0 {name=p6 lab=vcm}
 C {iopin.sym} -600 -390 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -600 -360 0 0 {name=p8 lab=p1}
-C {iopin.sym} -600 -330 0 0 {name=p9 lab=p1b}
-C {iopin.sym} -600 -300 0 0 {name=p10 lab=p2}
-C {iopin.sym} -600 -270 0 0 {name=p11 lab=p2b}
+C {iopin.sym} -600 -330 0 0 {name=p9 lab=p2}
+C {iopin.sym} -600 -300 0 0 {name=p10 lab=p2b}
+C {iopin.sym} -600 -270 0 0 {name=p11 lab=p1d}
+C {iopin.sym} -600 -240 0 0 {name=p12 lab=p1db}
+C {iopin.sym} -600 -210 0 0 {name=p13 lab=p2d}
+C {iopin.sym} -600 -180 0 0 {name=p14 lab=p2db}

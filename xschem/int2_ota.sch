@@ -4,17 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MT1 l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
-T {tail 2 p-units, 10 uA, a quarter of OTA1} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MT2 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=avdd}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vbp}
-C {lab_pin.sym} 20 230 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=avdd}
+T {tail of 2 p-units in one device, 10 uA, a fifth of OTA1} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=inp}
@@ -26,27 +21,17 @@ C {lab_pin.sym} 420 170 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 380 200 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 230 0 1 {name=l15 lab=foldp}
 C {lab_pin.sym} 420 200 0 1 {name=l16 lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MS1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l17 lab=foldn}
-C {lab_pin.sym} -20 400 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} -20 400 0 0 {name=l18 lab=ctrl}
 C {lab_pin.sym} 20 430 0 1 {name=l19 lab=avss}
 C {lab_pin.sym} 20 400 0 1 {name=l20 lab=avss}
-T {sinks 2 n-units, 10 uA, one on vbn and one on ctrl} 90 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MS2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l21 lab=foldn}
-C {lab_pin.sym} -20 600 0 0 {name=l22 lab=ctrl}
-C {lab_pin.sym} 20 630 0 1 {name=l23 lab=avss}
-C {lab_pin.sym} 20 600 0 1 {name=l24 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MS3 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink of 2 n-units in one device, 10 uA, all on ctrl, which halves the cm offset left by its drain voltage differing from the bias diode} 90 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 400 0 0 {name=MS3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l25 lab=foldp}
-C {lab_pin.sym} 380 400 0 0 {name=l26 lab=vbn}
+C {lab_pin.sym} 380 400 0 0 {name=l26 lab=ctrl}
 C {lab_pin.sym} 420 430 0 1 {name=l27 lab=avss}
 C {lab_pin.sym} 420 400 0 1 {name=l28 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MS4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l29 lab=foldp}
-C {lab_pin.sym} 380 600 0 0 {name=l30 lab=ctrl}
-C {lab_pin.sym} 420 630 0 1 {name=l31 lab=avss}
-C {lab_pin.sym} 420 600 0 1 {name=l32 lab=avss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MC1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l34 lab=vbnc}
