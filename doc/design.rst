@@ -144,10 +144,58 @@ switches               nmos 10u / pmos 20u, l=0.45u                     Ron Cs1 
 Cs1, Cf1               8 and 32 units of 150 fF per side                a1 = 0.25, kT/C
 =====================  ===============================================  =============================================
 
-int2 uses the same OTA topology with a 10 uA tail (2 p-units), an input pair
-of pmos w=10u l=0.5u, one sink unit on vbn and one on the CMFB node per side,
-and 5 uA output branches. Its capacitors are 100 fF units: Cs2a = 2,
-Cs2b = 1 and Cf2 = 8 per side, with Cc and Cr of one unit each.
+int2 uses the OTA1 topology at a fifth of its current. Where units share all
+their terminals they are drawn as one device of the summed width, because each
+device costs simulation time in the whole-modulator runs.
+
+=====================  ===============================================  =============================================
+part                   size                                             from
+=====================  ===============================================  =============================================
+tail                   2 p-units as one pmos w=12u l=2u, 10 uA          OTA1 scaled by a fifth
+input pair             pmos w=10u l=0.5u                                gm about 60 uS, small Cgs keeps beta
+sinks                  2 n-units as one nmos w=4u l=2u a side, on ctrl  common-mode offset, see below
+NMOS cascodes          w=2u l=0.5u on vbnc                              folding pole
+PMOS loads             one p-unit and a w=6u l=0.5u cascode per side    5 uA output branches
+CMFB                   Cc = Cr = 100 fF per side                        common-mode error halves each clock
+CMFB switches          nmos 1u/0.45u at vbn and ctrl, dummy 1.2u        charge on ctrl cancels
+switches               nmos 2u alone at vcmi and refn, pmos 4u alone    the other half of a gate would barely conduct
+                       at refp, nmos 2u / pmos 4u gates elsewhere
+Cs2a, Cs2b, Cf2        2, 1 and 8 units of 100 fF per side              a2 = 0.25, a2 c2 = 0.125
+=====================  ===============================================  =============================================
+
+The CMFB refreshes Cr to vcm - vbn in phi1 and places it across Cc in phi2.
+ctrl floats with Cc in phi1, so any charge left on it moves the output common
+mode by that charge over 2 Cc, and the CMFB switches are arranged to cancel
+it. The switches at vbn (M2, M4) and at ctrl (M6, M8) are single NMOS of
+equal size, because a PMOS half stays off near vbn. They open on p1 and p2,
+ahead of the output-side gates on p1d and p2d, so that only their own charge
+remains on Cr and ctrl. What M6 and M8 release onto ctrl as p2 falls is taken
+back by a dummy on ctrl driven by p2b. It is 1.2 times one switch rather than
+equal to it, because ctrl, with its larger capacitance, takes more than half
+of the released charge. What M2 and M4 leave on Cr cancels what M6 and M8
+draw from Cr and ctrl as p2 rises.
+
+The common-mode offset that remains comes from the sinks. Their drains sit at
+the folding nodes, well below the drain of the bias diode, so the sink needs
+ctrl 9 to 16 mV above vbn to carry the tail and load currents (scratch
+testbench of int2 with bias, clkgen and cmp, schematic). Putting the whole
+sink on ctrl doubles the CMFB transconductance and halves this offset
+against a sink split between vbn and ctrl. int2 draws 20.7 uA at tt_3v3_27c
+in the same scratch testbench.
+
+The startup testbench prints the common mode of each OTA at the end of phi1
+and of phi2. int2's own figures, on the schematic:
+
+=============  ==============  ==============
+corner         end of phi1     end of phi2
+=============  ==============  ==============
+tt_3v3_27c     +7.7 mV         +8.1 mV
+ss_3v0_105c    +5.6 mV         +6.7 mV
+ss_3v0_m40c    +10.0 mV        +10.9 mV
+ff_3v6_m40c    +9.9 mV         +8.6 mV
+=============  ==============  ==============
+
+With three mismatch samples at tt_3v3_27c they stay within 6.2 to 14.5 mV.
 
 cmp is a StrongARM latch (tail and pair nmos 4u/0.45u) clocked by p1, two
 equal inverter buffers per side so that the SR latch loads both outputs alike,

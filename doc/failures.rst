@@ -181,17 +181,44 @@ Comparator hysteresis
   placed between the StrongARM and the latch.
 
 Output common mode of int2 off by about 50 mV
-  startup reads 54.6 mV at tt_3v3_27c and 68.8 mV at ff_3v6_m40c against
-  50 mV, and 42 mV at the two slow corners. int2 holds its output common mode
-  near vcm at the end of phi1 (6.6 mV at tt_3v3_27c) but about 54 mV above it
-  at the end of phi2, and int1 about 24 mV above it in both phases. The likely
-  cause is charge injection onto the CMFB node of int2, which has only one
-  100 fF unit each for Cc and Cr. No fix was tried yet. The row stays unmet.
+  startup read 54.6 mV at tt_3v3_27c and 68.8 mV at ff_3v6_m40c against
+  50 mV. int2 held its output common mode 54.6 mV above vcm at the end of
+  phi1 and 6.6 mV above it at the end of phi2 (tt_3v3_27c), and int1 26 mV
+  and 42 mV. The CMFB switches at ctrl, transmission gates of nmos 2u and
+  pmos 4u whose PMOS half is off near vbn, opened on p2 together with the
+  output-side gates and left their channel charge on ctrl, which floats with
+  Cc through phi1. A scratch testbench of int2 with bias, clkgen and cmp
+  gave the same 56.6 mV and 5.7 mV. The switches at vbn and ctrl became
+  single NMOS of 1u, opening on p1 and p2 ahead of output-side gates on p1d
+  and p2d, with a dummy on ctrl driven by p2b. A 1u dummy left 6.5 mV
+  between the phases at tt_3v3_27c and 10 mV at ff_3v6_m40c, and a 1.4u
+  dummy overshot at ff_3v6_m40c (3.4 mV at the end of phi1 against 7.5 mV at
+  the end of phi2), so 1.2u was kept. startup now reads at most 10.9 mV for
+  int2 in either phase at every corner.
+
+int2 common-mode offset from its sink
+  With the injection cancelled, int2 still sat 23 mV above vcm at tt_3v3_27c
+  in the scratch testbench, because ctrl had to rise 23 mV above vbn for the
+  sink units, whose drains sit at the folding nodes, to carry the tail and
+  load currents. The sink had one unit on vbn and one on ctrl per side. With
+  both units on ctrl the CMFB transconductance doubles, ctrl sits 9 to
+  16 mV above vbn over the corners and the common mode of int2 6 to 11 mV
+  above vcm. A replica branch for the CMFB reference
+  would remove the rest at the cost of 5 uA and four devices, and was not
+  built.
+
+Mismatch row missed through int1
+  cm_startup_mismatch read 55.4 mV in the second of three mismatch samples at
+  tt_3v3_27c (33.0 and 41.1 mV in the others) against 50 mV. The figure is
+  int1's common mode at the end of phi2, while int2 stays within 6.2 to
+  14.5 mV in every sample. The row stays unmet until the int1 common-mode
+  reference is mended.
 
 int2 current over its allocation
-  int2 draws 20.8 uA at tt_3v3_27c against its 20 uA allocation, because each
-  p-unit carries 5.2 uA at the drain voltages of OTA2. The total of 153.9 uA
-  (mod_idd) stays well inside 300 uA, so it was left as it is.
+  int2 draws 20.7 uA at tt_3v3_27c (scratch testbench, after the CMFB
+  change) against its 20 uA allocation, because each p-unit carries about
+  5.2 uA at the drain voltages of OTA2. The total of 153.9 uA (mod_idd)
+  stays well inside 300 uA, so it was left as it is.
 
 Reset released into a metastable decision
   With the first cmp, the StrongARM clock was NOR(p1b, rsti), so a reset
