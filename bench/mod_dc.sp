@@ -2,12 +2,10 @@ mod_dc whole modulator, 8 clocks of reset then 256 clocks at a DC input
 
 .param vin=0
 
-* the kit's PSP models come in through OSDI, which gets no predicted start after a
-* rejected Newton step, so a step that jumps across a switching edge can end the run
-* with "timestep too small". Breakpoints every 3 ns for 45 ns after each clock edge,
-* and every 3 ns through the supply ramp, keep the step short wherever the circuit
-* switches, and the charge tolerance stays at its default.
-.option reltol=1e-3 itl4=60
+* under the time-step grid the default charge tolerance holds, and a relative tolerance
+* of 2e-3 gave the same 32 decisions after reset as 1e-4 at tt_3v3_27c, +0.7 FS, with
+* settled states within 0.08 mV (x1) and 0.5 mV (x2), for 45 % of the iterations
+.option reltol=2e-3 itl4=60
 .include spice/mahsigma.spice
 
 * supply and ground
@@ -33,14 +31,8 @@ rvcm vcm_drive vcm 1k
 * bias reference into the pin
 iref 0 ibias pwl(0 0 2.2u 5u)
 
-* time-step grid, loaded by nothing but its own resistor. It is offset by 0.5 ns from
-* the clock corners, because two breakpoints a rounding error apart force a step far
-* below what the matrix can resolve
-vgrid grid 0 pwl(0 0 3n 1m 6n 0 9n 1m 12n 0 15n 1m 18n 0 21n 1m 24n 0 27n 1m 30n 0
-+ 33n 1m 36n 0 39n 1m 42n 0 45n 1m 55n 0 70n 1m 500n 0 r=0) td=0.5005u
-rgrid grid 0 1k
-vgridup gridup 0 pulse(0 1m 0 3n 3n 3n 12n 245)
-rgridup gridup 0 1k
+.param ramp_grid=245
+.include bench/timestep_grid.inc
 
 * clock rises at 0.5 us and every microsecond after; reset falls in phi1,
 * 8 clocks after the supply is up

@@ -1,8 +1,7 @@
 mod_idd whole modulator supply current over 20 running clocks
 
-* the PSP devices stall on avdd ("timestep too small") with the default charge
-* tolerance and step, so the step is capped at 5 ns and chgtol is tightened
-.option itl4=60 chgtol=1e-15
+* relative tolerance and grid as in mod_dc
+.option reltol=2e-3 itl4=60
 
 .include spice/mahsigma.spice
 
@@ -26,6 +25,9 @@ rvcm vcm_drive vcm 1k
 
 iref 0 ibias pwl(0 0 2.2u 5u)
 
+.param ramp_grid=245
+.include bench/timestep_grid.inc
+
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 {vdd} 10.7u {vdd} 10.702u 0)
@@ -37,7 +39,7 @@ xload dout avss cap_cmim w=5.77u l=5.77u
 .control
 set num_threads=1
 save i(vsupply)
-tran 5n 32.5u 0 5n uic
+tran 20n 32.5u uic
 
 * 20 whole periods from the second clock rise after reset
 meas tran supply_avg avg i(vsupply) from=12.5u to=32.5u

@@ -1,8 +1,6 @@
 startup supply ramp from discharged capacitors, common mode of both OTAs after 20 us
 
-* the PSP devices stall on avdd ("timestep too small") with the default charge
-* tolerance and step, so the step is capped at 5 ns and chgtol is tightened
-.option itl4=60 chgtol=1e-15
+.option itl4=60
 
 .include spice/mahsigma.spice
 
@@ -11,6 +9,9 @@ vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias pwl(0 0 10u 5u)
+
+.param ramp_grid=880
+.include bench/timestep_grid.inc
 
 vinp inp_drive 0 1.5
 rinp inp_drive inp 1k
@@ -35,7 +36,7 @@ xload dout avss cap_cmim w=5.77u l=5.77u
 .control
 set num_threads=1
 save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(avdd) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.x1.tail)
-tran 5n 30.5u 0 5n uic
+tran 20n 30.5u uic
 
 set wr_singlescale
 set wr_vecnames

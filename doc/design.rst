@@ -204,11 +204,21 @@ a NAND3 SR latch, a reset hold latch, the select gates and their drivers
 p2d rises after rsti has fallen, so that reset released in phi1 starts no
 evaluation of an x2 still at zero.
 
-clkgen has a NAND core whose cross feedback goes through an rhigh resistor of
-70 um (about 210 kOhm) and a 100 fF cap_cmim, which sets the non-overlap. rhigh
-falls with temperature, which offsets the slower gates at ss_3v0_105c. A
-second RC of 19 um sets the lead of the delayed phases. Each phase line has a
-driver of nmos 4u and pmos 10u for 0.6 pF.
+clkgen makes each phase from a NAND of the clock (or its inverse) and a
+feedback line, and sets both of its delays with current-starved ramps. A ramp
+node is precharged to avdd by a PMOS while its input is low and discharged
+through an NMOS switch and one n-unit on vbn when the input rises, so its
+delay is C (avdd - Vtrip) / 5 uA. The lead ramp (5 fF of cap_cmim and the
+parasitics, about 10 fF) makes the delayed phase fall about 7 ns after the
+early phase. The non-overlap ramp (25 fF, about 30 fF with parasitics) starts
+when the delayed phase falls and enables the other side's NAND about 15 ns
+later. Because the current comes from the bench reference and the ramp swing
+follows the supply as the trip point does, the non-overlap moves by less than
+1 ns over the four corners (clkgen_phases, schematic). A long and narrow
+inverter after each ramp limits the crowbar current while the ramp crosses
+its threshold. Each phase line has a driver of nmos 4u and pmos 10u for
+0.6 pF, and each complement comes one small inverter behind. Before the bias
+is up the ramps cannot discharge, so both phases stay low.
 
 bias takes the 5 uA reference into a diode-connected n-unit and builds vbp,
 vbnc and vbpc in 5 uA branches. The cascode gates come from replicas stacked
@@ -225,7 +235,7 @@ block    at tt
 int1     95 uA
 int2     20 uA
 cmp      10 uA
-clkgen   30 uA
+clkgen   20 uA
 bias     30 uA
 total    185 uA against 300 uA
 =======  =========
