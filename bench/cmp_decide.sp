@@ -5,11 +5,17 @@ rsupply supply avdd 1
 vidd avdd avdd_cmp 0
 vground avss 0 0
 
+* bias block on its own supply for the clock generator's ramps
+vbsupply bsupply 0 {vdd}
+rbsupply bsupply bvdd 1
+iref 0 ibias 5u
+xbias bvdd avss ibias vbp vbpc vbn vbnc vcmi bias
+
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 {vdd} 3.2u {vdd} 3.202u 0)
 rrst rst_drive rst 1k
-xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
 * the rest of each phase line: switch gates of int1 and int2 with wiring
 xl1 p1 avss cparasitic c=600f

@@ -14,7 +14,7 @@ rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 {vdd} 8.7u {vdd} 8.702u 0)
 rrst rst_drive rst 1k
 
-xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
 * u = +1 V with v = -1: the phi2 from 9 us steps x1 by 0.5 V differential
 vinp inp_drive 0 2.0

@@ -13,7 +13,7 @@ rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 {vdd} 8.7u {vdd} 8.702u 0)
 rrst rst_drive rst 1k
 
-xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
 * input shorted to vcm at the pins
 vinp inp_drive 0 1.5

@@ -14,7 +14,7 @@ rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 {vdd} 8.7u {vdd} 8.702u 0)
 rrst rst_drive rst 1k
 
-xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
 * u = -1.8 V for 6 clocks walks x1 down to -1.2 V, then u = -0.2 V walks it up to +1.2 V in 12 clocks
 vinp inp_drive 0 pwl(0 0.6 14.55u 0.6 14.552u 1.4)
