@@ -42,13 +42,19 @@ set int2_peak [bitstream::peak_state $table v(xdut.x2p) v(xdut.x2n) $instants]
 
 set start [lindex $rises 0]
 set stop [expr {[lindex $rises end] + $period}]
+# the bench holds vcm at 1.5 V
+set vcm 1.5
 set headroom Inf
+set int1_side 0.0
 foreach column {v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)} {
     lassign [bitstream::extremes $table $column $start $stop] low high
     set side [string range $column 7 end-1]
     puts [format "%s_min_v = %.4f" $side $low]
     puts [format "%s_max_v = %.4f" $side $high]
     set headroom [expr {min($headroom, $low, $vdd - $high)}]
+    if {[string match x1* $side]} {
+        set int1_side [expr {max($int1_side, $vcm - $low, $high - $vcm)}]
+    }
 }
 
 puts [format "density_error_pct = %.4f" [dict get $density error_pct]]
@@ -59,3 +65,4 @@ puts "polarity_swapped = [dict get $density swapped]"
 puts [format "int1_peak_v = %.4f" $int1_peak]
 puts [format "int2_peak_v = %.4f" $int2_peak]
 puts [format "wave_headroom_v = %.4f" $headroom]
+puts [format "int1_side_swing_v = %.4f" $int1_side]
