@@ -8,7 +8,7 @@ vground avss 0 0
 * the reference is drawn from the bias cell's own supply branch, so it counts in idd
 vidd avdd avdd_bias 0
 iref avdd_bias ibias dc 5u pwl(0 0 10u 5u)
-xdut avdd_bias avss ibias vbp vbpc vbn vbnc vcmi bias
+xdut avdd_bias avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * one n stack and one p stack per OTA output, two outputs
 vout out 0 1.5
@@ -29,7 +29,7 @@ iprobe_vcmi 0 vcmi dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcmi) v(nd1) v(pd1) v(avdd) i(vidd) i(vn1) i(vp1)
+save v(vbn) v(vbp) v(vbnc) v(vbpc) v(vcmi) v(vbcm) v(nd1) v(pd1) v(avdd) i(vidd) i(vn1) i(vp1)
 save @n.xn1.nsg13_hv_nmos[vdss] @n.xp1.nsg13_hv_pmos[vdss]
 tran 20n 40u
 
@@ -39,6 +39,7 @@ meas tran vbp_end find v(vbp) at=40u
 meas tran vbnc_end find v(vbnc) at=40u
 meas tran vbpc_end find v(vbpc) at=40u
 meas tran vcmi_end find v(vcmi) at=40u
+meas tran vbcm_end find v(vbcm) at=40u
 meas tran in_end find i(vn1) at=40u
 meas tran ip_end find i(vp1) at=40u
 meas tran nvds find v(nd1) at=40u
@@ -54,6 +55,7 @@ meas tran vbp_20 find v(vbp) at=20u
 meas tran vbnc_20 find v(vbnc) at=20u
 meas tran vbpc_20 find v(vbpc) at=20u
 meas tran vcmi_20 find v(vcmi) at=20u
+meas tran vbcm_20 find v(vbcm) at=20u
 
 if vbn_end > 0.5 and vcmi_end > 0.5 and vsup > 2.5
   echo "vbn_v = $&vbn_end"
@@ -61,6 +63,11 @@ if vbn_end > 0.5 and vcmi_end > 0.5 and vsup > 2.5
   echo "vbnc_v = $&vbnc_end"
   echo "vbpc_v = $&vbpc_end"
   echo "vcmi_v = $&vcmi_end"
+  echo "vbcm_v = $&vbcm_end"
+
+* the CMFB reference of int1 against vbn, to which Cr was refreshed before the replica
+  let vbcm_vbn = 1000 * (vbcm_end - vbn_end)
+  echo "vbcm_vbn_mv = $&vbcm_vbn"
   let unit_n = in_end * 1e6
   let unit_p = ip_end * 1e6
   echo "unit_n_ua = $&unit_n"
@@ -76,7 +83,8 @@ if vbn_end > 0.5 and vcmi_end > 0.5 and vsup > 2.5
   let err_vbnc = 1000 * abs(vbnc_20 - vbnc_end)
   let err_vbpc = 1000 * abs(vbpc_20 - vbpc_end)
   let err_vcmi = 1000 * abs(vcmi_20 - vcmi_end)
-  let err_max = max(max(max(err_vbn, err_vbp), max(err_vbnc, err_vbpc)), err_vcmi)
+  let err_vbcm = 1000 * abs(vbcm_20 - vbcm_end)
+  let err_max = max(max(max(err_vbn, err_vbp), max(err_vbnc, err_vbpc)), max(err_vcmi, err_vbcm))
   echo "startup_vbn_err_mv = $&err_vbn"
   echo "startup_max_err_mv = $&err_max"
 end

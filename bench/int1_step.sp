@@ -6,7 +6,7 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
-xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * clock rises at 0.5 us and every microsecond after; reset falls in phi1 of the ninth clock
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -29,7 +29,7 @@ vvcm vcm_drive 0 1.5
 rvcm vcm_drive vcm 1k
 
 * feedback held at v = -1: fbn follows p2d, fbp stays off
-xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
+xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + avss avdd p2d p2db x1p x1n int1
 
 * next stage and its wiring
@@ -40,11 +40,25 @@ xwire_x1n x1n avss cparasitic c=20f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(p2) v(avdd)
+save v(x1p) v(x1n) v(p2) v(avdd) v(vcm) v(xdut.x1.foldp) v(xdut.x1.foldn)
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
 tran 0.5n 9.6u 0 2n uic
 
+* every measured value starts out of range, because a failed meas keeps the old one
+let p_low = -9
+let p_final = -9
+let n_high = -9
+let n_final = -9
+let t_p30 = -1
+let t_p70 = -1
+let t_n30 = -1
+let t_n70 = -1
+let fold_p = -9
+let fold_n = -9
+let fold_start = -9
+
 let vout = v(x1p) - v(x1n)
+let common = (v(x1p) + v(x1n)) / 2
 let half = v(avdd)[length(time) - 1] / 2
 meas tran t_p2_rise when v(p2)=$&half rise=1 from=8.9u
 meas tran t_p2_fall when v(p2)=$&half fall=1 from=9.1u
@@ -60,13 +74,57 @@ let settle = (t_settled - t_p2_rise) * 1e9
 let kick = v_start - v_low
 let step = v_final - v_start
 
+* slew of each side between 30 % and 70 % of its way back from the kick: x1p rises, x1n falls
+meas tran p_low min v(x1p) from=t_p2_rise to=t_final
+meas tran p_final find v(x1p) at=t_final
+meas tran n_high max v(x1n) from=t_p2_rise to=t_final
+meas tran n_final find v(x1n) at=t_final
+let p30 = p_low + 0.3 * (p_final - p_low)
+let p70 = p_low + 0.7 * (p_final - p_low)
+let n30 = n_high - 0.3 * (n_high - n_final)
+let n70 = n_high - 0.7 * (n_high - n_final)
+meas tran t_p30 when v(x1p)=$&p30 rise=1 from=t_p2_rise
+meas tran t_p70 when v(x1p)=$&p70 rise=1 from=t_p2_rise
+meas tran t_n30 when v(x1n)=$&n30 fall=1 from=t_p2_rise
+meas tran t_n70 when v(x1n)=$&n70 fall=1 from=t_p2_rise
+let slew_rise = 1e-6 * 0.4 * (p_final - p_low) / (t_p70 - t_p30)
+let slew_fall = 1e-6 * 0.4 * (n_high - n_final) / (t_n70 - t_n30)
+
+* output common mode: its excursion in the kick, and its offset from vcm once settled
+meas tran cm_start find common at=t_p2_rise
+meas tran cm_max max common from=t_p2_rise to=t_final
+meas tran cm_min min common from=t_p2_rise to=t_final
+meas tran cm_final find common at=t_final
+meas tran vcm_final find v(vcm) at=t_final
+let cm_kick = 1000 * max(cm_max - cm_start, cm_start - cm_min)
+let cm_error = 1000 * (cm_final - vcm_final)
+
+* folding nodes before phi2 and their highest point in the kick
+meas tran fold_start find v(xdut.x1.foldp) at=t_p2_rise
+meas tran fold_p max v(xdut.x1.foldp) from=t_p2_rise to=t_final
+meas tran fold_n max v(xdut.x1.foldn) from=t_p2_rise to=t_final
+let fold_max = max(fold_p, fold_n)
+
 * a step far from 0.5 V means the phase or the integrator is wrong
-if abs(step - 0.5) < 0.05
+let bad = 0
+if abs(step - 0.5) > 0.05
+  echo "int1_step: the phi2 step was $&step V, not 0.5 V"
+  let bad = bad + 1
+end
+if (p_low < 0) or (n_high < 0) or (t_p30 < 0) or (t_p70 <= t_p30) or (t_n30 < 0) or (t_n70 <= t_n30) or (fold_max < 0) or (fold_start < 0)
+  echo "int1_step: a slew or folding-node measurement failed"
+  let bad = bad + 1
+end
+if bad = 0
   echo "settle_ns = $&settle"
   echo "kick_v = $&kick"
   echo "step_v = $&step"
-else
-  echo "int1_step: the phi2 step was $&step V, not 0.5 V"
+  echo "slew_rise_vus = $&slew_rise"
+  echo "slew_fall_vus = $&slew_fall"
+  echo "cm_kick_mv = $&cm_kick"
+  echo "cm_error_mv = $&cm_error"
+  echo "fold_start_v = $&fold_start"
+  echo "fold_max_v = $&fold_max"
 end
 .endc
 

@@ -7,7 +7,7 @@ rsupply supply avdd 1
 vground avss 0 0
 
 iref 0 ibias 5u
-xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * signal, references and common mode through 1 kOhm
 vinp inp_drive 0 dc 1.5 ac 0
@@ -52,7 +52,7 @@ rrsti rsti_drive rsti 1k
 vrstib rstib_drive 0 {vdd*(1-inreset)}
 rrstib rstib_drive rstib 1k
 
-xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
+xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + fbp fbpb fbn fbnb x1p x1n int1
 
 * next stage and its wiring
@@ -80,15 +80,13 @@ lservo_ctrl servo_ctrl xload.ctrl 1e12
 * reltol=1e-4, although each integrator alone converges
 .nodeset v(x1p)=1.5 v(x1n)=1.5 v(x2p)=1.5 v(x2n)=1.5
 
-* probes for .noise: charge on Cs1 in phi1, charge on Cf1 in phi2, summing nodes for flicker
+* probes for .noise: voltage across Cs1 in both phases, summing nodes for flicker
 bcs1 cs1_noise 0 v = v(xdut.botp) - v(xdut.topp) - v(xdut.botn) + v(xdut.topn)
-bcf1 cf1_noise 0 v = v(x1p) - v(xdut.sump) - v(x1n) + v(xdut.sumn)
 bsum sum_noise 0 v = v(xdut.sump) - v(xdut.sumn)
 
 .control
 set num_threads=1
 let osr = 256
-let cf_over_cs = 32 / 8
 let bad = 0
 
 * every result is made here first, so that it outlives the plot of each analysis
@@ -132,12 +130,13 @@ alterparam phi1 = 0
 alterparam phi2 = 1
 reset
 
-* phi2 thermal: Cf1 keeps the charge at the end of the phase. Below 1 MHz the held OTA integrates
-* the leakage noise of the open gates, so the white level at 1 MHz is carried down to zero instead.
-* the Cf1 charge includes the summing-node parasitic, which makes this term slightly pessimistic
-noise v(cf1_noise) vrefp dec 20 1meg 100g 1
+* phi2 thermal: the charge that Cs1 leaves on Cf1 over a clock is Cs1 times the voltage across it at
+* the end of phi2, the same transfer as the input, so that voltage is input-referred as it stands.
+* below 1 MHz the held OTA integrates the leakage noise of the open gates, so the white level at
+* 1 MHz is carried down to zero instead
+noise v(cs1_noise) vrefp dec 20 1meg 100g 1
 let s2 = onoise_total^2
-foreach device x11.xm1.nsg13_hv_nmos x11.xm2.nsg13_hv_pmos x12.xm1.nsg13_hv_nmos x12.xm2.nsg13_hv_pmos x5.xm1.nsg13_hv_nmos x5.xm2.nsg13_hv_pmos x7.xm1.nsg13_hv_nmos x7.xm2.nsg13_hv_pmos
+foreach device x11.xm1.nsg13_hv_nmos x11.xm2.nsg13_hv_pmos x12.xm1.nsg13_hv_nmos x12.xm2.nsg13_hv_pmos x5.xm1.nsg13_hv_nmos x5.xm2.nsg13_hv_pmos x7.xm1.nsg13_hv_nmos x7.xm2.nsg13_hv_pmos x1.xm1.nsg13_hv_pmos x1.xm2.nsg13_hv_pmos
   let part = onoise_total_n.xdut.{$device}_idid
   if part <= 0
     echo "noise: $device gives no thermal noise in phi2"
@@ -147,10 +146,16 @@ end
 if onoise_total_rrefp_thermal <= 0
   let bad = bad + 1
 end
+
+* the rhigh of the vbn filter must show noise above 1 MHz, where its body noise is thermal
+if onoise_total_n.xbias.xr1.nr1 <= 0
+  echo "noise: the rhigh of the bias gives no thermal noise"
+  let bad = bad + 1
+end
 setplot previous
 let white = onoise_spectrum[0]^2
 let s2 = s2 + white * 1e6
-let term_phi2 = 1e6 * cf_over_cs * sqrt(s2 / osr)
+let term_phi2 = 1e6 * sqrt(s2 / osr)
 
 * OTA1 flicker in band, at the summing nodes, where slow OTA noise acts on Cs1 as an input offset
 noise v(sum_noise) vrefp dec 20 10 1.95k

@@ -5,12 +5,13 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
-xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
-* clock rises at 0.5 us and every microsecond after; reset falls in phi1 of the ninth clock
-vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* the clock starts at 2.5 us, once the bias is up, and rises every microsecond after; reset falls in phi1
+* of the fourth clock. Clock edges set the cost of this bench, so the bias starts up without them
+vclk clk_drive 0 pulse(0 {vdd} 2.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
-vrst rst_drive 0 pwl(0 {vdd} 8.7u {vdd} 8.702u 0)
+vrst rst_drive 0 pwl(0 {vdd} 5.7u {vdd} 5.702u 0)
 rrst rst_drive rst 1k
 
 xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
@@ -27,25 +28,24 @@ rrefn refn_drive refn 1k
 vvcm vcm_drive 0 1.5
 rvcm vcm_drive vcm 1k
 
-* the comparator makes the DAC selects from a decision that alternates every clock, so the
-* references cancel over each pair of clocks and x1 drifts by a1 times the offset per clock
-.param h=50m
-vx2p x2p_drive 0 pwl(0 1.5 8.2u 1.5 8.202u {1.5+h} 9.2u {1.5+h} 9.202u {1.5-h} 10.2u {1.5-h} 10.202u {1.5+h}
-+ 11.2u {1.5+h} 11.202u {1.5-h} 12.2u {1.5-h} 12.202u {1.5+h} 13.2u {1.5+h} 13.202u {1.5-h} 14.2u {1.5-h}
-+ 14.202u {1.5+h} 15.2u {1.5+h} 15.202u {1.5-h} 16.2u {1.5-h} 16.202u {1.5+h} 17.2u {1.5+h} 17.202u {1.5-h}
-+ 18.2u {1.5-h})
-rx2p x2p_drive x2p 1k
-vx2n x2n_drive 0 pwl(0 1.5 8.2u 1.5 8.202u {1.5-h} 9.2u {1.5-h} 9.202u {1.5+h} 10.2u {1.5+h} 10.202u {1.5-h}
-+ 11.2u {1.5-h} 11.202u {1.5+h} 12.2u {1.5+h} 12.202u {1.5-h} 13.2u {1.5-h} 13.202u {1.5+h} 14.2u {1.5+h}
-+ 14.202u {1.5-h} 15.2u {1.5-h} 15.202u {1.5+h} 16.2u {1.5+h} 16.202u {1.5-h} 17.2u {1.5-h} 17.202u {1.5+h}
-+ 18.2u {1.5+h})
-rx2n x2n_drive x2n 1k
-xsource_p x2p avss cap_cmim w=9.95u l=9.95u
-xsource_n x2n avss cap_cmim w=9.95u l=9.95u
-xcmp avdd avss x2p x2n p1 p1b p2d p2db rsti rstib fbp fbpb fbn fbnb dout cmp
-xload_dout dout avss cap_cmim w=5.77u l=5.77u
+* the decision is +1 through reset and the first clock after it, as the comparator forces it, and
+* alternates after that, so the references cancel over each pair of clocks and x1 drifts by a1 times
+* the offset per clock. The selects are p2d gated by it, with the complements from the supply
+vdecision decision 0 pwl(0 1 6.7u 1 6.702u 0 7.7u 0 7.702u 1 8.7u 1 8.702u 0 9.7u 0 9.702u 1 10.7u 1 10.702u 0)
+bfbp fbp_drive 0 v = v(p2d) * v(decision)
+bfbpb fbpb_drive 0 v = v(avdd) - v(p2d) * v(decision)
+bfbn fbn_drive 0 v = v(p2d) * (1 - v(decision))
+bfbnb fbnb_drive 0 v = v(avdd) - v(p2d) * (1 - v(decision))
+rfbp fbp_drive fbp 1k
+rfbpb fbpb_drive fbpb 1k
+rfbn fbn_drive fbn 1k
+rfbnb fbnb_drive fbnb 1k
+xwire_fbp fbp avss cparasitic c=30f
+xwire_fbpb fbpb avss cparasitic c=30f
+xwire_fbn fbn avss cparasitic c=30f
+xwire_fbnb fbnb avss cparasitic c=30f
 
-xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
+xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + fbp fbpb fbn fbnb x1p x1n int1
 
 * next stage and its wiring
@@ -56,14 +56,15 @@ xwire_x1n x1n avss cparasitic c=20f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(avdd)
+save v(x1p) v(x1n) v(avdd) v(vcmi) v(vbcm) v(vcm)
 
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
-tran 5n 17.05u 0 20n uic
+tran 5n 10.05u 0 20n uic
 
-* x1 at the end of each phi1, from the first after reset to eight clocks later
+* x1 at the end of each phi1, from the first after reset to 4 clocks later
 let vout = v(x1p) - v(x1n)
-let clocks = 8
+let common = (v(x1p) + v(x1n)) / 2
+let clocks = 4
 let a1 = 8 / 32
 let bad = 0
 let x1_start = 0
@@ -73,7 +74,7 @@ let step_max = 0
 let x1_last = 0
 let k = 0
 while k <= clocks
-  let t_sample = 8.97e-6 + k * 1e-6
+  let t_sample = 5.97e-6 + k * 1e-6
   meas tran x1_k find vout at=$&t_sample
   if k = 0
     let x1_start = x1_k
@@ -93,8 +94,25 @@ let x1_end = x1_last
 
 * every clock must step x1 by about a1 x 1 V, in alternating directions
 if (step_min < 0.2) or (step_max > 0.3)
+  echo "offset: x1 steps of $&step_min to $&step_max V, not alternating near 0.25 V"
   let bad = bad + 1
 end
+
+* bias and output common mode settled before the first sample; a move of a few millivolts in them
+* reaches x1 only through mismatch, far below the offsets measured here
+let t_end = 5.97e-6 + clocks * 1e-6
+meas tran vcmi_start find v(vcmi) at=5.97e-6
+meas tran vcmi_end find v(vcmi) at=$&t_end
+meas tran vbcm_start find v(vbcm) at=5.97e-6
+meas tran vbcm_end find v(vbcm) at=$&t_end
+meas tran cm_start find common at=5.97e-6
+meas tran cm_end find common at=$&t_end
+let settle_mv = 1000 * max(max(abs(vcmi_end - vcmi_start), abs(vbcm_end - vbcm_start)), abs(cm_end - cm_start))
+if settle_mv > 5
+  echo "offset: bias or common mode moved by $&settle_mv mV during the measurement"
+  let bad = bad + 1
+end
+
 let vos = 1e3 * (x1_end - x1_start) / (clocks * a1)
 let x1_end_mv = 1e3 * (x1_end - x1_start)
 if bad = 0
@@ -102,8 +120,7 @@ if bad = 0
   echo "drift_mv = $&x1_end_mv"
   echo "step_min_v = $&step_min"
   echo "step_max_v = $&step_max"
-else
-  echo "offset: x1 steps of $&step_min to $&step_max V, not alternating near 0.25 V"
+  echo "settle_mv = $&settle_mv"
 end
 .endc
 

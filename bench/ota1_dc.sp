@@ -6,7 +6,7 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
-xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * clock rises at 0.5 us and every microsecond after; reset falls in phi1 of the ninth clock
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -16,10 +16,11 @@ rrst rst_drive rst 1k
 
 xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
-* u = -1.8 V for 6 clocks walks x1 down to -1.2 V, then u = -0.2 V walks it up to +1.2 V in 12 clocks
-vinp inp_drive 0 pwl(0 0.6 14.55u 0.6 14.552u 1.4)
+* u = -1.8 V for 7 clocks walks x1 down to -1.4 V, then u = -0.2 V walks it up to +1.4 V in 14 clocks,
+* which puts each output 0.7 V either side of vcm
+vinp inp_drive 0 pwl(0 0.6 15.55u 0.6 15.552u 1.4)
 rinp inp_drive inp 1k
-vinn inn_drive 0 pwl(0 2.4 14.55u 2.4 14.552u 1.6)
+vinn inn_drive 0 pwl(0 2.4 15.55u 2.4 15.552u 1.6)
 rinn inn_drive inn 1k
 vrefp refp_drive 0 2.0
 rrefp refp_drive refp 1k
@@ -29,7 +30,7 @@ vvcm vcm_drive 0 1.5
 rvcm vcm_drive vcm 1k
 
 * feedback held at v = -1: fbn follows p2d, fbp stays off
-xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
+xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + avss avdd p2d p2db x1p x1n int1
 
 * next stage and its wiring; int2 is held in reset so that its walk does not rail, and its Cs2a still samples x1
@@ -43,7 +44,7 @@ xwire_x1n x1n avss cparasitic c=20f
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn) v(p1) v(p2) v(avdd)
-tran 5n 26.6u 0 20n uic
+tran 5n 29.6u 0 20n uic
 
 * samples come from a linear 5 ns grid; the interp option gave values of hundreds of
 * volts between the sparse time points of the redrawn clkgen
@@ -57,7 +58,7 @@ let gmin = 1e9
 let gmid = 0
 let midbest = 1e9
 let k = 0
-while k < 18
+while k < 21
   let index = floor((9.5e-6 + k * 1e-6 - 20e-9) / 5e-9 + 0.5)
   let half = v(avdd)[index] / 2
   let p2level = v(p2)[index]
@@ -71,14 +72,14 @@ while k < 18
   let vo = vout[index]
   let vi = vin[index]
 
-* walk up from sample 5 (x1 near -1.2 V) to sample 17 (near +1.2 V)
-  if k = 5
+* walk up from sample 6 (x1 near -1.4 V) to sample 20 (near +1.4 V)
+  if k = 6
     let walk_lo = vo
-    if vo > -1.0
+    if vo > -1.3
       let bad = bad + 1
     end
   end
-  if k > 5
+  if k > 6
     let dvo = vo - vo_last
     let dvi = vi - vi_last
     let mid = (vo + vo_last) / 2
@@ -86,7 +87,7 @@ while k < 18
       let bad = bad + 1
     else
       let gain = 20 * log10(dvo / dvi)
-      if abs(mid) <= 1.0
+      if abs(mid) <= 1.3
         if gain < gmin
           let gmin = gain
         end
@@ -97,9 +98,9 @@ while k < 18
       end
     end
   end
-  if k = 17
+  if k = 20
     let walk_hi = vo
-    if vo < 1.0
+    if vo < 1.3
       let bad = bad + 1
     end
   end

@@ -1,15 +1,16 @@
-ota1_loop OTA1 differential phase margin with its integrator load, switches held in phi1, phi2 and reset
+ota1_loop OTA1 differential loop gain by Middlebrook double injection, switches held in phi1, phi2 and reset
 
-* pm_deg is estimated, not read from a broken loop: port drives and the probed summing nodes give the loop gain of a unilateral OTA
+* the loop of int1 closes inside the cell, so the probe sits in a copy of int1 built from its own sub-cells
+* (xcopy below). The copy is checked against the cell itself (xdut): their closed-loop responses must agree.
 
 vsupply supply 0 {vdd}
 rsupply supply avdd 1
 vground avss 0 0
 
 iref 0 ibias 5u
-xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
-* signal, references and common mode through 1 kOhm
+* signal and references through 1 kOhm, one set for the cell and one for the copy
 vinp inp_drive 0 dc 1.5 ac 0
 rinp inp_drive inp 1k
 vinn inn_drive 0 dc 1.5 ac 0
@@ -18,11 +19,19 @@ vrefp refp_drive 0 dc 2.0 ac 0
 rrefp refp_drive refp 1k
 vrefn refn_drive 0 dc 1.0 ac 0
 rrefn refn_drive refn 1k
+vinpc inpc_drive 0 dc 1.5 ac 0
+rinpc inpc_drive inpc 1k
+vinnc innc_drive 0 dc 1.5 ac 0
+rinnc innc_drive innc 1k
+vrefpc refpc_drive 0 dc 2.0 ac 0
+rrefpc refpc_drive refpc 1k
+vrefnc refnc_drive 0 dc 1.0 ac 0
+rrefnc refnc_drive refnc 1k
 vvcm vcm_drive 0 1.5
 rvcm vcm_drive vcm 1k
 
 * switch state: phi1 = 1 holds p1 and p1d, phi2 = 1 holds p2 and p2d with v = 1, inreset = 1 holds rsti
-.param phi1=1 phi2=0 inreset=0 cal=0
+.param phi1=1 phi2=0 inreset=0
 vp1 p1_drive 0 {vdd*phi1}
 rp1 p1_drive p1 1k
 vp1b p1b_drive 0 {vdd*(1-phi1)}
@@ -52,63 +61,149 @@ rrsti rsti_drive rsti 1k
 vrstib rstib_drive 0 {vdd*(1-inreset)}
 rrstib rstib_drive rstib 1k
 
-* cal = 1 grounds the OTA1 cascode gates, which leaves Cf1 and the wiring as the only path from the
-* summing nodes to x1, so that path is measured in place rather than taken from the netlist
-rvbnc_link vbnc vbnc_dut {1 + 1e12*cal}
-rvbnc_off vbnc_dut avss {1 + 1e12*(1-cal)}
-
-xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc_dut p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
+* the cell
+xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + fbp fbpb fbn fbnb x1p x1n int1
 
-* differential current drive of the outputs
-ix1p 0 x1p dc 0 ac 0
-ix1n 0 x1n dc 0 ac 0
+* the copy, with the probe between the OTA outputs and x1
+xota sumnc sumpc vbp vbpc vbn vbnc otap otan cmcc avdd avss int1_ota
+vprobe_p otap x1pc dc 0 ac 0
+vprobe_n otan x1nc dc 0 ac 0
+iprobe_p 0 x1pc dc 0 ac 0
+iprobe_n 0 x1nc dc 0 ac 0
+xcmfb x1pc x1nc vcm vbcm p1 p1b p2 p2b cmcc avdd avss int1_cmfb
+xs3 inpc p1d p1db botpc avdd avss int1_tg
+xs4 innc p1d p1db botnc avdd avss int1_tg
+xs5 refpc fbp fbpb botpc avdd avss int1_tg
+xs6 refnc fbn fbnb botpc avdd avss int1_tg
+xs7 refnc fbp fbpb botnc avdd avss int1_tg
+xs8 refpc fbn fbnb botnc avdd avss int1_tg
+xs9 vcmi p1 p1b toppc avdd avss int1_tg
+xs10 vcmi p1 p1b topnc avdd avss int1_tg
+xs11 toppc p2 p2b sumpc avdd avss int1_tg
+xs12 topnc p2 p2b sumnc avdd avss int1_tg
+xs13 sumpc rsti rstib vcmi avdd avss int1_tgs
+xs14 sumnc rsti rstib vcmi avdd avss int1_tgs
+xs15 x1pc rsti rstib x1nc avdd avss int1_tgs
+xcs1p toppc botpc cs1_array
+xcs1n topnc botnc cs1_array
+xcf1p sumpc x1pc cf1_array
+xcf1n sumnc x1nc cf1_array
+xw_sump sumpc avss cparasitic c=10f
+xw_sumn sumnc avss cparasitic c=10f
+xw_topp toppc avss cparasitic c=10f
+xw_topn topnc avss cparasitic c=10f
+xw_botp botpc avss cparasitic c=15f
+xw_botn botnc avss cparasitic c=15f
+xw_x1p x1pc avss cparasitic c=20f
+xw_x1n x1nc avss cparasitic c=20f
+xw_inp inpc avss cparasitic c=10f
+xw_inn innc avss cparasitic c=10f
+xw_refp refpc avss cparasitic c=20f
+xw_refn refnc avss cparasitic c=20f
 
-* next stage and its wiring
+.subckt cs1_array top bot
+xcs1 top bot cap_cmim w=9.95u l=9.95u
+xcs2 top bot cap_cmim w=9.95u l=9.95u
+xcs3 top bot cap_cmim w=9.95u l=9.95u
+xcs4 top bot cap_cmim w=9.95u l=9.95u
+xcs5 top bot cap_cmim w=9.95u l=9.95u
+xcs6 top bot cap_cmim w=9.95u l=9.95u
+xcs7 top bot cap_cmim w=9.95u l=9.95u
+xcs8 top bot cap_cmim w=9.95u l=9.95u
+.ends cs1_array
+
+.subckt cf1_array top bot
+xcf1 top bot cap_cmim w=9.95u l=9.95u
+xcf2 top bot cap_cmim w=9.95u l=9.95u
+xcf3 top bot cap_cmim w=9.95u l=9.95u
+xcf4 top bot cap_cmim w=9.95u l=9.95u
+xcf5 top bot cap_cmim w=9.95u l=9.95u
+xcf6 top bot cap_cmim w=9.95u l=9.95u
+xcf7 top bot cap_cmim w=9.95u l=9.95u
+xcf8 top bot cap_cmim w=9.95u l=9.95u
+xcf9 top bot cap_cmim w=9.95u l=9.95u
+xcf10 top bot cap_cmim w=9.95u l=9.95u
+xcf11 top bot cap_cmim w=9.95u l=9.95u
+xcf12 top bot cap_cmim w=9.95u l=9.95u
+xcf13 top bot cap_cmim w=9.95u l=9.95u
+xcf14 top bot cap_cmim w=9.95u l=9.95u
+xcf15 top bot cap_cmim w=9.95u l=9.95u
+xcf16 top bot cap_cmim w=9.95u l=9.95u
+xcf17 top bot cap_cmim w=9.95u l=9.95u
+xcf18 top bot cap_cmim w=9.95u l=9.95u
+xcf19 top bot cap_cmim w=9.95u l=9.95u
+xcf20 top bot cap_cmim w=9.95u l=9.95u
+xcf21 top bot cap_cmim w=9.95u l=9.95u
+xcf22 top bot cap_cmim w=9.95u l=9.95u
+xcf23 top bot cap_cmim w=9.95u l=9.95u
+xcf24 top bot cap_cmim w=9.95u l=9.95u
+xcf25 top bot cap_cmim w=9.95u l=9.95u
+xcf26 top bot cap_cmim w=9.95u l=9.95u
+xcf27 top bot cap_cmim w=9.95u l=9.95u
+xcf28 top bot cap_cmim w=9.95u l=9.95u
+xcf29 top bot cap_cmim w=9.95u l=9.95u
+xcf30 top bot cap_cmim w=9.95u l=9.95u
+xcf31 top bot cap_cmim w=9.95u l=9.95u
+xcf32 top bot cap_cmim w=9.95u l=9.95u
+.ends cf1_array
+
+* next stage and its wiring for each
 xload avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + fbp fbpb fbn fbnb x2p x2n int2
 xwire_x1p x1p avss cparasitic c=20f
 xwire_x1n x1n avss cparasitic c=20f
+xloadc avdd avss x1pc x1nc refpc refnc vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
++ fbp fbpb fbn fbnb x2pc x2nc int2
+xwire_x1pc x1pc avss cparasitic c=20f
+xwire_x1nc x1nc avss cparasitic c=20f
 
 * dc aids behind 1e12 H: summing nodes at vcmi with the outputs balanced, CMFB nodes at the level
-* that puts the outputs at vcm; bounded, because steep linear servos let the operating point wander
+* that puts the outputs at vcm; bounded, because steep linear servos let the operating point wander.
+* at every analysis frequency they are open, so the CMFB capacitors close the common-mode loop
 bservo_sump servo_sump 0 v = v(vcmi) + 0.3 * tanh(30 * (v(x1p) - v(x1n)))
 lservo_sump servo_sump xdut.sump 1e12
 bservo_sumn servo_sumn 0 v = v(vcmi) - 0.3 * tanh(30 * (v(x1p) - v(x1n)))
 lservo_sumn servo_sumn xdut.sumn 1e12
-bservo_cmc servo_cmc 0 v = v(vbn) + 0.3 * tanh(30 * (0.5 * (v(x1p) + v(x1n)) - v(vcm)))
+bservo_cmc servo_cmc 0 v = v(vbcm) + 0.3 * tanh(30 * (0.5 * (v(x1p) + v(x1n)) - v(vcm)))
 lservo_cmc servo_cmc xdut.cmc 1e12
+bservo_sumpc servo_sumpc 0 v = v(vcmi) + 0.3 * tanh(30 * (v(x1pc) - v(x1nc)))
+lservo_sumpc servo_sumpc sumpc 1e12
+bservo_sumnc servo_sumnc 0 v = v(vcmi) - 0.3 * tanh(30 * (v(x1pc) - v(x1nc)))
+lservo_sumnc servo_sumnc sumnc 1e12
+bservo_cmcc servo_cmcc 0 v = v(vbcm) + 0.3 * tanh(30 * (0.5 * (v(x1pc) + v(x1nc)) - v(vcm)))
+lservo_cmcc servo_cmcc cmcc 1e12
 bservo_inn2 servo_inn2 0 v = v(vcmi) + 0.3 * tanh(30 * (v(x2p) - v(x2n)))
 lservo_inn2 servo_inn2 xload.inn 1e12
 bservo_inp2 servo_inp2 0 v = v(vcmi) - 0.3 * tanh(30 * (v(x2p) - v(x2n)))
 lservo_inp2 servo_inp2 xload.inp 1e12
 bservo_ctrl servo_ctrl 0 v = v(vbn) + 0.3 * tanh(30 * (0.5 * (v(x2p) + v(x2n)) - v(vcm)))
 lservo_ctrl servo_ctrl xload.ctrl 1e12
+bservo_inn2c servo_inn2c 0 v = v(vcmi) + 0.3 * tanh(30 * (v(x2pc) - v(x2nc)))
+lservo_inn2c servo_inn2c xloadc.inn 1e12
+bservo_inp2c servo_inp2c 0 v = v(vcmi) - 0.3 * tanh(30 * (v(x2pc) - v(x2nc)))
+lservo_inp2c servo_inp2c xloadc.inp 1e12
+bservo_ctrlc servo_ctrlc 0 v = v(vbn) + 0.3 * tanh(30 * (0.5 * (v(x2pc) + v(x2nc)) - v(vcm)))
+lservo_ctrlc servo_ctrlc xloadc.ctrl 1e12
 
-* start newton with the outputs at vcm: from all nodes at zero the operating point fails at
-* ff_3v6_m40c with reltol=1e-4, although each integrator alone converges there
-.nodeset v(x1p)=1.5 v(x1n)=1.5 v(x2p)=1.5 v(x2n)=1.5
+* start newton with the outputs at vcm: from all nodes at zero the operating point can fail with
+* reltol=1e-4, although each integrator alone converges
+.nodeset v(x1p)=1.5 v(x1n)=1.5 v(x2p)=1.5 v(x2n)=1.5 v(x1pc)=1.5 v(x1nc)=1.5 v(x2pc)=1.5 v(x2nc)=1.5
 
 .option rshunt=1e12
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(xdut.sump) v(xdut.sumn)
 let pm_worst = 360
 let bad = 0
-let k = 0
+let cmfb_ref = 0
+let copy_err = 0
+let copy_worst = 0
+let k = 1
 
-* states: Cf1 measurement, phi1, phi2, reset in phi1, reset in phi2
+* states: phi1, phi2, reset in phi1, reset in phi2
 while k < 5
-  if k = 0
-    alterparam phi1 = 1
-    alterparam phi2 = 0
-    alterparam inreset = 0
-    alterparam cal = 1
-    set state = "cal"
-  end
   if k = 1
-    alterparam cal = 0
     set state = "phi1"
   end
   if k = 2
@@ -130,81 +225,104 @@ while k < 5
   end
   reset
 
-* drive that reaches the OTA through the summing nodes alone: the references through the closed
-* DAC gates and Cs1 in phi2, the inputs through Cs1 and the open top-plate gates in phi1
-  alter @ix1p[acmag] = 0
-  alter @ix1n[acmag] = 0
+* offset of the CMFB reference from the balanced gate voltage, at the phi1 operating point
+  if k = 1
+    op
+    let cmfb_ref = 1000 * (v(xdut.cmc) - v(vbcm))
+  end
+
+* copy against cell: the same differential drive into both, the probe sources at zero. The drive
+* reaches the OTA through Cs1 from the references in phi2 and from the inputs in phi1
   if (k = 2) or (k = 4)
     alter @vrefp[acmag] = 0.5
     alter @vrefn[acmag] = 0.5
     alter @vrefn[acphase] = 180
+    alter @vrefpc[acmag] = 0.5
+    alter @vrefnc[acmag] = 0.5
+    alter @vrefnc[acphase] = 180
   else
     alter @vinp[acmag] = 0.5
     alter @vinn[acmag] = 0.5
     alter @vinn[acphase] = 180
+    alter @vinpc[acmag] = 0.5
+    alter @vinnc[acmag] = 0.5
+    alter @vinnc[acphase] = 180
   end
-  ac dec 20 1k 3g
-  let hsum = -(v(x1p) - v(x1n)) / (v(xdut.sump) - v(xdut.sumn))
-  set sum_run = "$curplot"
-
-* 1 A differential into the outputs
-  alter @vrefp[acmag] = 0
-  alter @vrefn[acmag] = 0
+  ac dec 10 1k 1g
+  let hcell = v(x1p) - v(x1n)
+  let hcopy = v(x1pc) - v(x1nc)
+  let copy_err = 100 * vecmax(mag(hcopy - hcell) / (mag(hcell) + 1e-3 * vecmax(mag(hcell))))
+  if copy_err > copy_worst
+    let copy_worst = copy_err
+  end
   alter @vinp[acmag] = 0
   alter @vinn[acmag] = 0
-  alter @ix1p[acmag] = 0.5
-  alter @ix1n[acmag] = 0.5
-  alter @ix1n[acphase] = 180
-  ac dec 20 1k 3g
-  let beta = (v(xdut.sump) - v(xdut.sumn)) / (v(x1p) - v(x1n))
-  let hsum = {$sum_run}.hsum
+  alter @vrefp[acmag] = 0
+  alter @vrefn[acmag] = 0
+  alter @vinpc[acmag] = 0
+  alter @vinnc[acmag] = 0
+  alter @vrefpc[acmag] = 0
+  alter @vrefnc[acmag] = 0
 
-* half circuit: yout is the output admittance with the summing node held, yfb the summing node to output path
-  let yout = 1 / ((v(x1p) - v(x1n)) * (1 + hsum * beta))
-  if k = 0
-    let yfb = -hsum * yout
-    set cal_run = "$curplot"
-    let cf = imag(yfb[60]) / (2 * pi * real(frequency[60]))
-    let cf_pf = 1e12 * cf
-    echo "cf1_pf = $&cf_pf"
-    if (cf_pf < 3.8) or (cf_pf > 5.8)
+* voltage injection, differential, in series with the OTA outputs: tv is the returned over the driving voltage
+  alter @vprobe_p[acmag] = 0.5
+  alter @vprobe_n[acmag] = 0.5
+  alter @vprobe_n[acphase] = 180
+  ac dec 20 1k 3g
+  let tv = -(v(otap) - v(otan)) / (v(x1pc) - v(x1nc))
+  set tv_run = "$curplot"
+  alter @vprobe_p[acmag] = 0
+  alter @vprobe_n[acmag] = 0
+
+* current injection, differential, into x1: ti is the current from the OTA over the current into the load
+  alter @iprobe_p[acmag] = 0.5
+  alter @iprobe_n[acmag] = 0.5
+  alter @iprobe_n[acphase] = 180
+  ac dec 20 1k 3g
+  let iy = i(vprobe_p) - i(vprobe_n)
+  let ti = -iy / (iy + 1)
+  let tv = {$tv_run}.tv
+  alter @iprobe_p[acmag] = 0
+  alter @iprobe_n[acmag] = 0
+
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tmag = mag(t)
+  let tphase = 180 / pi * cph(t)
+  let t0_db = db(tmag[0])
+  let peak_db = db(vecmax(tmag))
+  if vecmax(tmag) > 1
+    let ugf = -1
+    let phase_ugf = 1e9
+    meas ac ugf when tmag=1 fall=1
+    meas ac phase_ugf find tphase at=$&ugf
+    let pm = 180 + phase_ugf
+    let ugf_mhz = 1e-6 * ugf
+    echo "pm_{$state}_deg = $&pm"
+    echo "ugf_{$state}_mhz = $&ugf_mhz"
+    if (ugf < 0) or (pm > 180) or (pm < -180)
       let bad = bad + 1
     end
+    if pm < pm_worst
+      let pm_worst = pm
+    end
   else
-    let yfb = {$cal_run}.yfb
-    let t = (hsum * yout + yfb) * beta / (yout - yfb * beta)
-    let tmag = mag(t)
-    let tphase = 180 / pi * cph(t)
-    let t0_db = db(tmag[0])
-    let peak_db = db(vecmax(tmag))
-    if vecmax(tmag) > 1
-      let ugf = -1
-      let phase_ugf = 1e9
-      meas ac ugf when tmag=1 fall=1
-      meas ac phase_ugf find tphase at=$&ugf
-      let pm = 180 + phase_ugf
-      let ugf_mhz = 1e-6 * ugf
-      echo "pm_{$state}_deg = $&pm"
-      echo "ugf_{$state}_mhz = $&ugf_mhz"
-      if (ugf < 0) or (pm > 180) or (pm < -180)
-        let bad = bad + 1
-      end
-      if pm < pm_worst
-        let pm_worst = pm
-      end
-    else
 
 * the outputs are shorted in reset, so a loop gain below unity there is a result, not a failure
-      echo "peak_{$state}_db = $&peak_db"
-      if k < 3
-        let bad = bad + 1
-      end
+    echo "peak_{$state}_db = $&peak_db"
+    if k < 3
+      let bad = bad + 1
     end
-    echo "t0_{$state}_db = $&t0_db"
   end
+  echo "t0_{$state}_db = $&t0_db"
   let k = k + 1
 end
 
+* the copy must follow the cell within 1 % of the response up to 1 GHz
+echo "copy_error_pct = $&copy_worst"
+echo "cmfb_ref_mv = $&cmfb_ref"
+if copy_worst > 1
+  let bad = bad + 1
+end
 if (bad = 0) and (pm_worst < 360)
   echo "pm_deg = $&pm_worst"
 else

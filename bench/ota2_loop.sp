@@ -5,7 +5,7 @@ rsupply supply avdd 1
 vground avss 0 0
 
 iref avdd ibias 5u
-xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 vrefp refp_drive 0 2.0
 rrefp refp_drive refp 1k

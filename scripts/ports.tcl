@@ -2,11 +2,11 @@
 # the top-level port order that spice/mahsigma.spice relies on
 
 set ports {
-    int1   {avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib fbp fbpb fbn fbnb x1p x1n}
+    int1   {avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib fbp fbpb fbn fbnb x1p x1n}
     int2   {avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib fbp fbpb fbn fbnb x2p x2n}
     cmp    {avdd avss x2p x2n p1 p1b p2d p2db rsti rstib fbp fbpb fbn fbnb dout}
     clkgen {avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib}
-    bias   {avdd avss ibias vbp vbpc vbn vbnc vcmi}
+    bias   {avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm}
 }
 
 lassign $argv cell netlist

@@ -2,11 +2,11 @@
 
 .subckt mahsigma avdd avss inp inn refp refn vcm ibias clk rst dout
 
-xbias avdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 xclkgen avdd avss clk rst p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
-xint1 avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc
+xint1 avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm
 + p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib fbp fbpb fbn fbnb x1p x1n int1
 
 xint2 avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc
@@ -37,6 +37,7 @@ xwire_vbp vbp avss cparasitic c=20f
 xwire_vbpc vbpc avss cparasitic c=20f
 xwire_vbn vbn avss cparasitic c=20f
 xwire_vbnc vbnc avss cparasitic c=20f
+xwire_vbcm vbcm avss cparasitic c=20f
 xwire_vcmi vcmi avss cparasitic c=30f
 
 .ends mahsigma

@@ -16,6 +16,7 @@ C {ipin.sym} -1200 -960 0 0 {name=p9 lab=vbp}
 C {ipin.sym} -1200 -930 0 0 {name=p10 lab=vbpc}
 C {ipin.sym} -1200 -900 0 0 {name=p11 lab=vbn}
 C {ipin.sym} -1200 -870 0 0 {name=p12 lab=vbnc}
+C {ipin.sym} -1200 -855 0 0 {name=p29 lab=vbcm}
 C {ipin.sym} -1200 -840 0 0 {name=p13 lab=p1}
 C {ipin.sym} -1200 -810 0 0 {name=p14 lab=p1b}
 C {ipin.sym} -1200 -780 0 0 {name=p15 lab=p1d}
@@ -49,7 +50,7 @@ C {int1_cmfb.sym} 1200 500 0 0 {name=x2}
 C {lab_pin.sym} 1120 500 0 0 {name=l12 lab=x1p}
 C {lab_pin.sym} 1120 520 0 0 {name=l13 lab=x1n}
 C {lab_pin.sym} 1120 540 0 0 {name=l14 lab=vcm}
-C {lab_pin.sym} 1120 560 0 0 {name=l15 lab=vbn}
+C {lab_pin.sym} 1120 560 0 0 {name=l15 lab=vbcm}
 C {lab_pin.sym} 1120 580 0 0 {name=l16 lab=p1}
 C {lab_pin.sym} 1120 600 0 0 {name=l17 lab=p1b}
 C {lab_pin.sym} 1120 620 0 0 {name=l18 lab=p2}
@@ -487,4 +488,7 @@ C {lab_pin.sym} 1720 1630 0 0 {name=l322 lab=avss}
 C {sg13g2_pr/cap_cpara.sym} 1840 1600 0 0 {name=C112 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1840 1570 0 0 {name=l323 lab=rstib}
 C {lab_pin.sym} 1840 1630 0 0 {name=l324 lab=avss}
+C {sg13g2_pr/cap_cpara.sym} 1960 1600 0 0 {name=C113 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1960 1570 0 0 {name=l325 lab=vbcm}
+C {lab_pin.sym} 1960 1630 0 0 {name=l326 lab=avss}
 T {wire loads, clock and bias lines run the length of the block} 1000 1100 0 0 0.2 0.2 {}

@@ -11,13 +11,19 @@ T {Cc 150 fF per side} 20 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C2 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=outn}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=cmc}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C3 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C3 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l5 lab=crtp}
 C {lab_pin.sym} 600 30 0 0 {name=l6 lab=crbp}
-T {Cr 75 fF per side, CM error falls by 3 each clock} 620 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C4 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {Cr 300 fF per side, two units, so that a common-mode error falls by about 3 each clock} 620 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C4 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l7 lab=crtn}
 C {lab_pin.sym} 800 30 0 0 {name=l8 lab=crbn}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C8 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l63 lab=crtp}
+C {lab_pin.sym} 700 30 0 0 {name=l64 lab=crbp}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C9 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l65 lab=crtn}
+C {lab_pin.sym} 900 30 0 0 {name=l66 lab=crbn}
 C {int1_tgs.sym} 0 400 0 0 {name=x1}
 C {lab_pin.sym} -80 400 0 0 {name=l9 lab=crtp}
 C {lab_pin.sym} -80 420 0 0 {name=l10 lab=p2}
@@ -29,7 +35,7 @@ C {int1_tgs.sym} 300 400 0 0 {name=x2}
 C {lab_pin.sym} 220 400 0 0 {name=l15 lab=crbp}
 C {lab_pin.sym} 220 420 0 0 {name=l16 lab=p2}
 C {lab_pin.sym} 220 440 0 0 {name=l17 lab=p2b}
-C {lab_pin.sym} 380 400 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 380 400 0 0 {name=l18 lab=vref}
 C {lab_pin.sym} 380 420 0 0 {name=l19 lab=avdd}
 C {lab_pin.sym} 380 440 0 0 {name=l20 lab=avss}
 C {int1_tgs.sym} 600 400 0 0 {name=x3}
@@ -43,7 +49,7 @@ C {int1_tgs.sym} 900 400 0 0 {name=x4}
 C {lab_pin.sym} 820 400 0 0 {name=l27 lab=crbn}
 C {lab_pin.sym} 820 420 0 0 {name=l28 lab=p2}
 C {lab_pin.sym} 820 440 0 0 {name=l29 lab=p2b}
-C {lab_pin.sym} 980 400 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 980 400 0 0 {name=l30 lab=vref}
 C {lab_pin.sym} 980 420 0 0 {name=l31 lab=avdd}
 C {lab_pin.sym} 980 440 0 0 {name=l32 lab=avss}
 C {int1_tgs.sym} 0 700 0 0 {name=x5}
@@ -90,7 +96,7 @@ C {iopin.sym} -400 -240 0 0 {name=p3 lab=outp}
 C {iopin.sym} -400 -210 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=cmc}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vcm}
-C {iopin.sym} -400 -120 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=vref}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=p1}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=p1b}
 C {iopin.sym} -400 -30 0 0 {name=p10 lab=p2}

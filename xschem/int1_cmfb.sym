@@ -10,7 +10,7 @@ E {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=outp dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=outn dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=vcm dir=inout}
-B 5 -82.5 57.5 -77.5 62.5 {name=vbn dir=inout}
+B 5 -82.5 57.5 -77.5 62.5 {name=vref dir=inout}
 B 5 -82.5 77.5 -77.5 82.5 {name=p1 dir=inout}
 B 5 -82.5 97.5 -77.5 102.5 {name=p1b dir=inout}
 B 5 -82.5 117.5 -77.5 122.5 {name=p2 dir=inout}
@@ -28,7 +28,7 @@ T {outn} -55 14 0 0 0.15 0.15 {}
 L 4 -80 40 -60 40 {}
 T {vcm} -55 34 0 0 0.15 0.15 {}
 L 4 -80 60 -60 60 {}
-T {vbn} -55 54 0 0 0.15 0.15 {}
+T {vref} -55 54 0 0 0.15 0.15 {}
 L 4 -80 80 -60 80 {}
 T {p1} -55 74 0 0 0.15 0.15 {}
 L 4 -80 100 -60 100 {}
