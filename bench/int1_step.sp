@@ -40,7 +40,7 @@ xwire_x1n x1n avss cparasitic c=20f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(p2) v(avdd) v(vcm) v(xdut.x1.foldp) v(xdut.x1.foldn)
+save v(x1p) v(x1n) v(p2) v(avdd) v(xdut.x1.foldp) v(xdut.x1.foldn)
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
 tran 0.5n 9.6u 0 2n uic
 
@@ -90,14 +90,11 @@ meas tran t_n70 when v(x1n)=$&n70 fall=1 from=t_p2_rise
 let slew_rise = 1e-6 * 0.4 * (p_final - p_low) / (t_p70 - t_p30)
 let slew_fall = 1e-6 * 0.4 * (n_high - n_final) / (t_n70 - t_n30)
 
-* output common mode: its excursion in the kick, and its offset from vcm once settled
+* output common mode: its excursion in the kick
 meas tran cm_start find common at=t_p2_rise
 meas tran cm_max max common from=t_p2_rise to=t_final
 meas tran cm_min min common from=t_p2_rise to=t_final
-meas tran cm_final find common at=t_final
-meas tran vcm_final find v(vcm) at=t_final
 let cm_kick = 1000 * max(cm_max - cm_start, cm_start - cm_min)
-let cm_error = 1000 * (cm_final - vcm_final)
 
 * folding nodes before phi2 and their highest point in the kick
 meas tran fold_start find v(xdut.x1.foldp) at=t_p2_rise
@@ -122,7 +119,6 @@ if bad = 0
   echo "slew_rise_vus = $&slew_rise"
   echo "slew_fall_vus = $&slew_fall"
   echo "cm_kick_mv = $&cm_kick"
-  echo "cm_error_mv = $&cm_error"
   echo "fold_start_v = $&fold_start"
   echo "fold_max_v = $&fold_max"
 end

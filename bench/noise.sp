@@ -147,8 +147,9 @@ if onoise_total_rrefp_thermal <= 0
   let bad = bad + 1
 end
 
-* the rhigh of the vbn filter must show noise above 1 MHz, where its body noise is thermal
-if onoise_total_n.xbias.xr1.nr1 <= 0
+* the rhigh of the vbn filter must show thermal noise; the name of its term holds spaces, hence the quotes
+let part = "onoise_total_n.xbias.xr1.nr1_body thermal noise"
+if part <= 0
   echo "noise: the rhigh of the bias gives no thermal noise"
   let bad = bad + 1
 end

@@ -98,8 +98,9 @@ if (step_min < 0.2) or (step_max > 0.3)
   let bad = bad + 1
 end
 
-* bias and output common mode settled before the first sample; a move of a few millivolts in them
-* reaches x1 only through mismatch, far below the offsets measured here
+* bias settled before the first sample. The output common mode may still move by a few millivolts,
+* since reset releases the shorted outputs at the first sample; a move of that size reaches x1 only
+* through mismatch, far below the offsets measured here
 let t_end = 5.97e-6 + clocks * 1e-6
 meas tran vcmi_start find v(vcmi) at=5.97e-6
 meas tran vcmi_end find v(vcmi) at=$&t_end
@@ -107,9 +108,10 @@ meas tran vbcm_start find v(vbcm) at=5.97e-6
 meas tran vbcm_end find v(vbcm) at=$&t_end
 meas tran cm_start find common at=5.97e-6
 meas tran cm_end find common at=$&t_end
-let settle_mv = 1000 * max(max(abs(vcmi_end - vcmi_start), abs(vbcm_end - vbcm_start)), abs(cm_end - cm_start))
-if settle_mv > 5
-  echo "offset: bias or common mode moved by $&settle_mv mV during the measurement"
+let settle_mv = 1000 * max(abs(vcmi_end - vcmi_start), abs(vbcm_end - vbcm_start))
+let cm_move_mv = 1000 * abs(cm_end - cm_start)
+if (settle_mv > 5) or (cm_move_mv > 10)
+  echo "offset: bias moved by $&settle_mv mV, output common mode by $&cm_move_mv mV during the measurement"
   let bad = bad + 1
 end
 
@@ -121,6 +123,7 @@ if bad = 0
   echo "step_min_v = $&step_min"
   echo "step_max_v = $&step_max"
   echo "settle_mv = $&settle_mv"
+  echo "cm_move_mv = $&cm_move_mv"
 end
 .endc
 

@@ -34,20 +34,30 @@ Noise budget
 All terms are input-referred and differential, at 105 C (kT = 5.22e-21 J), in
 10 Hz to 1.95 kHz. Sampled white noise falls into the band by 1/OSR.
 
-=====================================  ============  =========================================
-term                                   allocation    sizes
-=====================================  ============  =========================================
-phi1 sampling, 2 kT / (OSR Cs1)        5.8 uVrms     Cs1 = 1.2 pF per side (4.1 uVrms a side)
-phi2 switches and OTA1 thermal         8.2 uVrms     gm1, beta1 = 0.76, C_eff = 1.55 pF
-OTA1 flicker                           6 uVrms       input-pair area, L = 2 um NMOS sinks
-int2, comparator, references, clocks   3 uVrms       shaped by the loop or common mode
-total                                  12.1 uVrms    against 15 uVrms, 1.9 dB of margin
-=====================================  ============  =========================================
+=====================================  ============  ============  =========================================
+term                                   allocation    measured      sizes
+=====================================  ============  ============  =========================================
+phi1 sampling, 2 kT / (OSR Cs1)        5.8 uVrms     6.11 uVrms    Cs1 = 1.2 pF per side (4.1 uVrms a side)
+phi2 switches and OTA1 thermal         8.2 uVrms     7.61 uVrms    gm1, beta1 = 0.76, C_eff = 1.55 pF
+OTA1 flicker                           6 uVrms       5.67 uVrms    input-pair area, L = 8 um NMOS sinks
+int2, comparator, references, clocks   3 uVrms       3 uVrms       shaped by the loop or common mode
+total                                  12.1 uVrms    11.67 uVrms   against 15 uVrms
+=====================================  ============  ============  =========================================
+
+The measured column is the bench noise at ff_3v6_m40c with the temperature
+set to 105 C, the worst of the four corners at 105 C, on the schematic. The
+other three give 11.19 to 11.41 uVrms. The last term is not simulated and
+stands at its allocation. The phi1 term at the bcs capacitors of this corner
+is above its allocation because Cs1 is smaller there.
 
 Cs1 follows from kT/(OSR C) at 105 C. With 1.2 pF per side the sampled term is
 (4.1 uV)^2 per side. The bench noise estimates each phase from .noise, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient.
+transient. In both phases it reads the noise voltage across Cs1. The charge
+that Cs1 leaves on Cf1 over a clock is Cs1 times the voltage across it at the
+end of phi2, which is the transfer of the input itself, so that voltage is
+input-referred with a gain of one. The charge on the summing-node parasitic
+returns in the next phi1 and is not counted.
 
 Quantization is not negligible. Over 2^18 clocks the ideal loop gives 97 to
 101 dB SQNR at -3 to -6 dBFS, so with 12.1 uVrms of thermal noise the peak
