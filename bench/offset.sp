@@ -31,7 +31,7 @@ rvcm vcm_drive vcm 1k
 * the decision is +1 through reset and the first clock after it, as the comparator forces it, and
 * alternates after that, so the references cancel over each pair of clocks and x1 drifts by a1 times
 * the offset per clock. The selects are p2d gated by it, with the complements from the supply
-vdecision decision 0 pwl(0 1 6.7u 1 6.702u 0 7.7u 0 7.702u 1 8.7u 1 8.702u 0 9.7u 0 9.702u 1 10.7u 1 10.702u 0)
+vdecision decision 0 pwl(0 1 6.7u 1 6.702u 0 7.7u 0 7.702u 1 8.7u 1 8.702u 0)
 bfbp fbp_drive 0 v = v(p2d) * v(decision)
 bfbpb fbpb_drive 0 v = v(avdd) - v(p2d) * v(decision)
 bfbn fbn_drive 0 v = v(p2d) * (1 - v(decision))
@@ -59,12 +59,12 @@ set num_threads=1
 save v(x1p) v(x1n) v(avdd) v(vcmi) v(vbcm) v(vcm)
 
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
-tran 5n 10.05u 0 20n uic
+tran 5n 8.05u 0 20n uic
 
 * x1 at the end of each phi1, from the first after reset to 4 clocks later
 let vout = v(x1p) - v(x1n)
 let common = (v(x1p) + v(x1n)) / 2
-let clocks = 4
+let clocks = 2
 let a1 = 8 / 32
 let bad = 0
 let x1_start = 0

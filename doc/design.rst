@@ -74,14 +74,24 @@ output about 0.6 V the wrong way, so OTA1 must move Cs1 x 1 V + C_L x 0.25 V,
 about 1.4 pC per side. The linear part starts from about 1.7 V of differential
 error, which takes ln(1.7 V / 50 uV) = 10.4 time constants.
 
-===============================  ========  ===================================
-part                             time      sets
-===============================  ========  ===================================
-slew, 1.4 pC a side at I_tail/2  60 ns     I_tail1 >= 45 uA
-linear, 10.5 tau                 150 ns    tau <= 14 ns, gm1 >= 150 uS
-switches, references, edges      15 ns     phi2 path <= 2.5 kOhm with the bench's 1 kOhm
-total                            225 ns    against 250 ns
-===============================  ========  ===================================
+=========================================  ========  ======================================================
+part                                       time      sets
+=========================================  ========  ======================================================
+slew of the falling side, 1.4 pC at 25 uA  60 ns     I_tail1 >= 45 uA
+slew of the rising side, 1.4 pC at 25 uA   60 ns     I_load >= I_tail1 / 2 at every corner (0.8 is used)
+linear, 10.5 tau                           150 ns    tau <= 14 ns, gm1 >= 150 uS
+switches, references, edges                15 ns     phi2 path <= 2.5 kOhm with the bench's 1 kOhm
+total                                      225 ns    against 250 ns, the two sides slewing together
+=========================================  ========  ======================================================
+
+The kick steers the whole tail into one side of the pair. The falling output
+is discharged by its cascode, which then carries the whole sink current, less
+its load, so it slews at I_tail1 / 2. The rising output is charged by its load
+less what its cascode still carries, I_load - I_tail1 / 2, which is again
+I_tail1 / 2, but only while that cascode keeps a current. With loads below
+I_tail1 / 2 the cascode cuts off, its folding node flies up, the rising output
+gets no more than its load, and the output common mode follows the difference.
+The loads are therefore set at 0.8 of the tail, 0.78 to 0.81 over the corners.
 
 C_eff = C_L + Cf1 (Cs1 + Cp) / (Cs1 + Cf1 + Cp) is about 1.55 pF with wcs
 capacitors, with C_L of about 0.3 pF (CMFB and wiring) and beta1 about 0.76.
@@ -90,6 +100,16 @@ OTA1 sees beta of about 0.94 and about 0.8 pF, so its crossover is 2.2 times
 higher there. phi1 therefore binds the phase margin and the non-dominant pole
 must sit at 300 Mrad/s or more. The benches int1_step and ota1_loop measure
 these.
+
+The discharge of the tail node of the pair is not in this budget. At the
+start of the kick the summing node falls by about 0.44 V within a few
+nanoseconds, the tail node follows it, and the on side of the pair passes its
+charge as a pulse of about 160 uA on top of the tail current (a probed
+int1_step at ss_3v0_m40c, schematic). No sink sized for the steady kick takes
+that pulse, so the folding node of that side still rises, for about 22 ns
+above 0.8 V at that corner against 65 ns with the first sizing. int1_step prints its highest point (fold_max_v) beside the slew of
+each side (slew_rise_vus, slew_fall_vus) and the output common-mode excursion
+in the kick (cm_kick_mv).
 
 Gain
 ----
@@ -100,8 +120,13 @@ delta = 28 uV is the smallest DC step to resolve, the noise floor of an 88 dB
 converter. This gives A1 >= 4500 (73 dB) at mid swing at every corner, and the
 design aims at 80 dB there. The specification's floor of 60 dB across +-1 V
 differential output binds at the ends of the swing. Linear leakage theory asks
-only OSR/pi, about 38 dB. OTA2 aims at 50 dB. The bench ota1_dc measures the
-gain from the integrator itself.
+only OSR/pi, about 38 dB. OTA2 aims at 50 dB.
+
+The bench ota1_dc measures the gain from the integrator itself. It walks x1
+from -1.4 V to +1.4 V differential in 0.2 V steps, so each output moves 0.7 V
+either side of vcm, and takes the smallest gain of any step. The waveforms of
+the modulator must keep each output within 0.7 V of vcm for the figure to
+hold, kicks included.
 
 Headroom at 3.0 V
 -----------------
@@ -121,17 +146,31 @@ Bias distribution
 -----------------
 
 The bias block turns the 5 uA reference into gate voltages defined by unit
-devices. Every OTA current is a whole number of units at the same length.
+devices. OTA currents are set by widths at the unit current density. Where a
+device is longer than the unit for flicker noise or gain, it is one device of
+the summed length rather than a stack of units, and a replica of the same
+shape sets any voltage that depends on it.
 
-=====  ==============================================================
-net    unit that it biases
-=====  ==============================================================
+=====  ==========================================================================
+net    what sets it
+=====  ==========================================================================
 vbn    sg13_hv_nmos w=2u l=2u at 5 uA, source at avss
 vbp    sg13_hv_pmos w=6u l=2u at 5 uA, source at avdd
-vbnc   sg13_hv_nmos w=2u l=0.5u cascode on an n-unit, 0.15 to 0.2 V above Vdsat
-vbpc   sg13_hv_pmos w=6u l=0.5u cascode under a p-unit
-vcmi   OTA input common mode, 0.9 to 1.3 V
-=====  ==============================================================
+vbnc   sg13_hv_nmos w=2u l=0.5u cascode over w=2u l=8u, 0.18 to 0.20 V above Vdsat
+vbpc   sg13_hv_pmos w=6u l=0.5u cascode under w=6u l=8u, 0.17 to 0.21 V above Vdsat
+vcmi   OTA input common mode, diode w=4u l=5u at 10 uA, 0.9 to 1.3 V
+vbcm   CMFB reference of int1, one OTA1 side at a tenth of its width
+=====  ==========================================================================
+
+vbcm is the gate voltage at which the two sinks of an OTA1 side carry exactly
+half the tail plus the load. Cr in the int1 CMFB is refreshed to vcm - vbcm,
+so the output common mode settles at vcm. The replica holds a half-tail
+device, one pair device with its gate at vcmi, a load under its cascode, an
+NMOS cascode on vbnc, a vbn sink and a CMFB sink that is diode-connected
+through that cascode. Each has the finger width of its OTA1 device, because a
+narrower finger carries a different current density and the replica was
+first 7 mV off for it. vbcm lies 36 to 79 mV above vbn (bias_op, schematic),
+which is the common-mode error that refreshing Cr to vcm - vbn would leave.
 
 Blocks
 ------
@@ -139,20 +178,20 @@ Blocks
 int1 holds OTA1, its switched-capacitor CMFB, the capacitor arrays and the
 switches. The sizes follow from the budgets above.
 
-=====================  ===============================================  =============================================
-part                   size                                             from
-=====================  ===============================================  =============================================
-tail                   10 p-units, 50 uA                                I_tail1 >= 45 uA (slew of the phi2 kick)
-input pair             pmos w=120u l=1.5u                               gm1 >= 150 uS at ss_3v0_105c, flicker area
-vbn sinks              24 stacks of four n-units per side               flicker, gain
-CMFB sinks             6 stacks of two n-units per side on cmc          CMFB range
-NMOS cascodes          w=16u l=0.5u, 8 units                            gain at +-1 V of output
-PMOS loads             16 stacks of four p-units per side, 20 uA        flicker, gain
-PMOS cascodes          w=24u l=0.5u on vbpc                             output swing at 3.0 V
-CMFB                   Cc = 150 fF, Cr = 75 fF, Cr refreshed in phi2    common-mode loop converges in a few clocks
-switches               nmos 10u / pmos 20u, l=0.45u                     Ron Cs1 < 1 ns, phi2 path about 2.1 kOhm
-Cs1, Cf1               8 and 32 units of 150 fF per side                a1 = 0.25, kT/C
-=====================  ===============================================  =============================================
+=====================  ==================================================  ==============================================
+part                   size                                                from
+=====================  ==================================================  ==============================================
+tail                   pmos w=60u l=2u, 10 p-units in 3 um fingers, 53 uA  slew of each side at I_tail1 / 2
+input pair             pmos w=320u l=2u                                    gm1 >= 150 uS at ss_3v0_105c, flicker area
+vbn sinks              nmos w=80u l=8u per side, about 50 uA               flicker, gain
+CMFB sinks             nmos w=12u l=4u per side on cmc, about 15 uA        CMFB range, small gate load on cmc
+NMOS cascodes          w=32u l=0.5u, 42 uA                                 half the vbnc replica density, sink headroom
+PMOS loads             pmos w=104u l=4u per side, 42 uA                    0.8 of the tail (rising-side slew), flicker
+PMOS cascodes          w=48u l=0.5u on vbpc                                vbpc replica density, output swing at 3.0 V
+CMFB                   Cc = 150 fF, Cr = 300 fF, Cr refreshed in phi2      common-mode error falls about 3 times a clock
+switches               nmos 10u / pmos 20u, l=0.45u                        Ron Cs1 < 1 ns, phi2 path about 2.1 kOhm
+Cs1, Cf1               8 and 32 units of 150 fF per side                   a1 = 0.25, kT/C
+=====================  ==================================================  ==============================================
 
 int2 uses the same OTA topology with a 10 uA tail (2 p-units), an input pair
 of pmos w=10u l=0.5u, one sink unit on vbn and one on the CMFB node per side,
@@ -172,11 +211,15 @@ falls with temperature, which offsets the slower gates at ss_3v0_105c. A
 second RC of 19 um sets the lead of the delayed phases. Each phase line has a
 driver of nmos 4u and pmos 10u for 0.6 pF.
 
-bias takes the 5 uA reference into a diode-connected n-unit and builds vbp,
-vbnc and vbpc in 5 uA branches. The cascode gates come from replicas stacked
-on four units in series, which keep 0.155 to 0.189 V above Vdsat over the
-corners. vcmi is avdd/3 from an rhigh divider, buffered by a PMOS follower with
-5.6 pF on its output.
+bias takes the 5 uA reference into a diode-connected n-unit, filters it with
+20 kOhm of rhigh and 2.7 pF into vbn, and builds vbp, vbnc and vbpc in 5 uA
+branches. The cascode gates come from replicas on one device of four unit
+lengths, which keep 0.17 to 0.21 V above Vdsat over the corners (bias_op,
+schematic). vcmi is the gate of a diode-connected nmos w=4u l=5u fed with
+10 uA, decoupled by 5.6 pF. It reads 1.07 to 1.19 V over the corners
+(bias_op, schematic). The current is set so that vcmi recovers within about a
+clock when reset ties the summing nodes, and with them Cf1, to it. The vbcm
+replica draws 6.6 uA and has 1.35 pF on its output.
 
 Current budget
 --------------
@@ -184,13 +227,20 @@ Current budget
 =======  =========
 block    at tt
 =======  =========
-int1     95 uA
+int1     137 uA
 int2     20 uA
 cmp      10 uA
 clkgen   30 uA
-bias     30 uA
-total    185 uA against 300 uA
+bias     38 uA
+total    235 uA against 300 uA
 =======  =========
+
+int1 draws its tail and both loads, 137.5 uA at tt_3v3_27c and 135.7 to
+139.1 uA over the corners, read at the operating point of OTA1 alone on the
+schematic, which no bench of the project prints. bias draws 38.0 uA at
+tt_3v3_27c in bias_op (schematic), reference included. Both are over their
+first allocations of 95 uA and 30 uA, for the cascode current of the kick,
+the vbcm replica and the 10 uA of vcmi.
 
 Timing
 ------

@@ -22,6 +22,34 @@ bias_op supply current read 38 uA
   The figure included the current of the bench's unit-device loads. An ammeter
   was placed in the supply branch of the bias cell alone.
 
+Singular matrix on the vcmi divider
+  The thirteen rhigh of the avdd/3 divider and the cap_cmim on its tap (vtap)
+  gave singular-matrix warnings in whole-modulator runs. vcmi now comes from a
+  diode-connected nmos w=4u l=5u fed from vbp, with no resistor. It reads
+  1.07 to 1.19 V over the corners in bias_op; five diode shapes were compared
+  at the four corners and three crossings first (w=2u with l = 2, 4, 5 and
+  8 um, w=1u with l = 6 and 10 um), and w/l = 2/5 sits nearest the middle of
+  0.9 to 1.3 V.
+
+Slow vcmi in reset
+  With 5 uA in the diode, vcmi took about 4 us to return to its level after the
+  start-up transient of the output common mode, because reset ties the summing
+  nodes and so Cf1 to it. The offset bench then saw vcmi move by 12.5 mV over
+  its measured clocks (tt_3v3_27c). At 10 uA (two p-units, diode w=4u) it
+  moved by 0.5 mV.
+
+Start-up slowed by the gate area on vbp
+  With OTA1 loads of w=208u l=8u, vbp took about 3 us to fall from avdd at
+  ss_3v0_m40c, because the one 5 uA branch that sets it also charges the
+  gates. Loads of w=104u l=4u halved their gate area and brought vbp, and the
+  cascode gates after it, up about 0.5 us sooner. Their flicker term is about
+  1.4 times larger, and the noise row keeps 3.3 uVrms of margin.
+
+Bias current over its allocation
+  bias draws 38.0 uA at tt_3v3_27c in bias_op against 30 uA, for the 6.6 uA of
+  the vbcm replica and the 10 uA of vcmi. It was left so, since the
+  modulator's total stays well inside 300 uA.
+
 clkgen
 ------
 
@@ -170,6 +198,91 @@ mod_dc record too short
 Offset sample cost
   One offset sample took about 83 CPU s with the first clkgen, most of it in
   the 9 us of reset before the 8 measured clocks.
+
+Folding node emptied in the phi2 kick
+  With a 50 uA tail and 20 uA in each cascode branch, the kick steered the
+  whole tail into one side, whose cascode then cut off: at ss_3v0_m40c foldp
+  rose from 0.43 V to 1.88 V and stayed above 0.8 V for 65 ns (int1_step,
+  probed). The loads now carry 0.8 of the tail (0.78 to 0.81 over the
+  corners), so each branch keeps current for the steady kick and both outputs
+  slew at the half tail. The folding node still rises, to 1.77 V for 22 ns
+  above 0.8 V, because the tail node of the pair discharges through the on
+  side as a pulse of about 160 uA when the summing node falls. A clamp was
+  tried against it: a pmos w=4u l=0.5u from each folding node to avss with
+  its gate at avss and its well on the folding node still let foldp reach
+  1.36 V at ss_3v0_m40c, and its leakage took the open-loop gain at
+  ff_3v6_105c from 73 to 59 dB (scratch bench of the OTA alone). No clamp was
+  kept, and the rise is left as it stands.
+
+Common-mode error from the CMFB reference
+  Cr was refreshed to vcm - vbn while the sinks were stacks that vbn did not
+  mirror, so the output common mode sat about 24 mV off. With the resized
+  sinks the balanced gate voltage lies 36 to 79 mV above vbn (bias_op,
+  vbcm_vbn_mv). Cr is now refreshed to vcm - vbcm from a replica of one OTA1
+  side in bias. ota1_loop reads the balanced CMFB node 0.21 to 0.31 mV from
+  vbcm at every corner (cmfb_ref_mv). In a scratch int1_step with reset held
+  to 19.7 us at ss_3v0_m40c, the output common mode settled 0.1 mV below vcm
+  at the end of phi1 and 7.9 mV above it at the end of phi2.
+
+Replica off by the finger width
+  The first vbcm replica left the CMFB node 7 to 9 mV from vbcm over the
+  corners. Its half-tail device had one 3 um finger where the tail had 6 um
+  fingers, and its CMFB sink 1.2 um against 2 um, so both carried a different
+  current density. The OTA1 tail, CMFB sinks, cascodes and loads were given
+  the finger widths of the replica, which left 0.2 to 0.4 mV.
+
+Common mode slow after start-up
+  With Cr = 75 fF beside 150 fF of Cc and the gate load of the CMFB sinks,
+  the output common mode fell by only about 1.6 times a clock, and int1_step
+  began its step with the outputs about 100 mV above vcm at ss_3v0_m40c. With
+  150 fF it was 9 mV at the step, and with 300 fF (two units per side) the
+  error falls about 3 times a clock.
+
+phi2 noise term read through Cf1
+  The phi2 term was taken from v(x1) - v(sum) times Cf1 / Cs1, which counts
+  the summing-node parasitic of the input pair as signal gain. It is now the
+  voltage across Cs1 at the end of phi2, input-referred with a gain of one.
+  A scratch copy of noise with 0.5 pF added on each summing node at
+  ff_3v6_m40c and 105 C read 7.39 uVrms against 7.61 uVrms on the Cs1 probe,
+  and 18.24 uVrms against 17.09 uVrms on the old probe. With the previous
+  OTA1 the same test gave 7.51 against 7.88 uVrms and 12.97 against
+  11.48 uVrms.
+
+Noise with the larger cascode current
+  With the pair kept at w=120u l=1.5u, the 40 uA branches raised the phi2 term
+  to 9.12 uVrms and the total to 13.57 uVrms (noise, ff_3v6_m40c at 105 C),
+  because the sinks and loads then carry more gm than the pair. A pair of
+  w=240u l=1.5u gave 11.93 uVrms and one of w=320u l=2u 11.48 uVrms, which was
+  kept. Its gate capacitance lowers the phi1 crossover to 17 to 25 MHz and
+  the kick to 0.60 to 0.66 V, and int1_step still settles within 151 ns.
+
+rhigh noise check named a vector that does not exist
+  The check that the rhigh of the vbn filter makes thermal noise referred to
+  onoise_total_n.xbias.xr1.nr1, whose name ngspice writes with a trailing
+  space, so every run of noise stopped with a missing vector. The check now
+  reads the body thermal term by its quoted name; a wrong name stops the run.
+
+ota1_loop copy against the cell
+  The loop gain is probed in a copy of int1 built from its sub-cells, checked
+  against the cell in the same run. The first check differed by 32 % at 1 GHz
+  in phi2, because the next stage of the copy was tied to the references of
+  the cell. With its own references the two agree within 1e-6 %. Middlebrook's
+  double injection in the copy gave 80.10 degrees in phi1 at tt_3v3_27c where
+  the calibrated estimate of the previous bench gave 80.07 degrees on the
+  same circuit (scratch, Cr = 150 fF at the time).
+
+Offset bench cost
+  One offset sample took 119 CPU s with the resized OTA1, so the 30 samples
+  would take about 60 CPU minutes. The comparator, which only made the
+  alternating DAC selects, was replaced by p2d gated with the same decision
+  pattern, the clock starts after the bias is up at 2.5 us, reset covers
+  three clocks, and two clocks are measured in place of eight. The 30 samples
+  took 10.9 CPU minutes in one signoff sim and read 1.766 mV at three sigma
+  (1.768 mV with four measured clocks). With the instances in the same order,
+  so that the mismatch draws match, four samples read 0.0590, 0.0662, 0.3518
+  and 0.5353 mV against 0.0613, 0.0662, 0.3522 and 0.5400 mV from the first
+  bench. Two clocks of reset were tried and left the bias moving by more than
+  5 mV in two of four samples.
 
 int2 and cmp
 ------------

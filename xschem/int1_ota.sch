@@ -9,7 +9,7 @@ C {lab_pin.sym} 420 -630 0 0 {name=l1 lab=avdd}
 C {lab_pin.sym} 380 -600 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 420 -570 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 420 -600 0 0 {name=l4 lab=avdd}
-T {tail 50 uA, 10 p-units: 1.4 pC a side slews at 25 uA in under 60 ns} 440 -660 0 0 0.2 0.2 {}
+T {tail 50 uA, 10 p-units: 1.4 pC a side slews at 25 uA in under 60 ns; fingers as wide as in the vbcm replica} 440 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M1 l=2u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=inn}
