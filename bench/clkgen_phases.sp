@@ -10,7 +10,7 @@ vground avss 0 0
 
 * bias reference into the pin, and the bias block that feeds vbn
 iref 0 ibias pwl(0 0 2u 5u)
-xbias bvdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias bvdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
