@@ -5,7 +5,11 @@ The plan was reviewed against the specification before any design work. Each
 finding below is a case that failed when worked through the plan, with its
 fix and the run that covers it. No limit was eased. The result column gives
 the run that has been made so far, on the schematic, or says that it has not
-been made.
+been made. The first landed design was reviewed the same way (R7 to R11).
+The ramp clock generator that replaced its rhigh delays was given to one more
+reviewer who had no part in it and got only the specification and the changed
+design (C1 and C2). That reviewer found no fault in the circuit and two in its
+testbench.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +91,81 @@ been made.
      - the timing of one mod_dc run at tt_3v3_27c and ss_3v0_m40c in the CPU
        budget of the design page
      - see the design page
+   * - R8
+     - ota1_loop broke the loop with an injected source and scaled the result by a
+       calibration against Cf1, so an error in the calibration or a common-mode
+       loop left open would move pm_deg unseen
+     - measurement unproven
+     - ota1_loop takes the loop gain by Middlebrook's double injection on the
+       differential loop, between the OTA1 outputs and x1, with the
+       common-mode loop closed through the CMFB capacitors; ota2_loop uses
+       Tian's method with both probes at the OTA2 outputs; each holds phi1,
+       phi2 and reset and prints the lowest margin
+     - ota1_loop and ota2_loop at every corner
+     - OTA1: phi1 binds, 80.2 to 83.9 degrees over the corners (lowest at
+       ff_3v6_m40c); the old estimate agreed within 0.03 degree at
+       tt_3v3_27c. OTA2: lowest 81.8 degrees (common-mode loop, phi1,
+       ff_3v6_m40c), differential 84.1 degrees in phi1. A phi1 charge-step
+       transient of int2 at tt_3v3_27c overshoots by 0.35 %. No phi1
+       transient of int1 was run
+   * - R9
+     - startup read 54.6 mV at tt_3v3_27c and 68.8 mV at ff_3v6_m40c against
+       50 mV: the int2 CMFB switches left their channel charge on ctrl, and
+       the int1 CMFB reference Cr was refreshed to vcm - vbn, which is not the
+       gate voltage of the balanced sinks
+     - blocks cm_startup
+     - int2: the CMFB switches at vbn and ctrl open ahead of the output-side
+       gates, with a dummy on ctrl, and the whole sink sits on ctrl; int1: Cr
+       is refreshed to vcm - vbcm, where vbcm comes from a replica of one
+       OTA1 side in the bias block, and Cr is 300 fF; startup prints each
+       OTA's common mode per phase and bias_op prints vbcm - vbn
+     - startup at every corner, cm_startup_mismatch with three fixed-seed
+       samples at tt_3v3_27c
+     - see the results table of the README
+   * - R10
+     - the phi2 noise term was read at the OTA output and referred through
+       Cs1/Cf1, which counts the input capacitance of the pair as signal gain
+     - unmet row, possibly met
+     - the phi2 term is the noise across Cs1 at the end of phi2, referred to
+       the input with gain 1
+     - noise at every corner at 105 C, and a scratch run with 0.5 pF added on
+       each summing node
+     - 11.19 to 11.67 uVrms (worst at ff_3v6_m40c); with 0.5 pF added the new
+       probe goes from 7.61 to 7.39 uV and the old one from 17.09 to
+       18.24 uV
+   * - R11
+     - in the phi2 kick the whole OTA1 tail steered into one side and emptied
+       its folding node (0.43 to 1.74 V at ss_3v0_m40c), the rising side had
+       only 20 uA of slew current, and the swing was bounded only 0.5 V from
+       the rails
+     - loses margin
+     - the loads carry 0.8 of the tail, so both outputs slew at half the tail
+       or more; int1_step prints slew per side, the common-mode excursion and
+       the folding-node voltages; ota1_dc walks +-0.7 V per side, and the row
+       int1_side_swing holds each output of the modulator run to that range
+     - int1_step at every corner, mod_dc
+     - slew 10.6 to 18.6 V/us and a common-mode excursion of 85 to 98 mV at
+       every corner; at ss_3v0_m40c a pulse from the tail node still lifts
+       the folding node to 1.77 V for about 22 ns (1.88 V for 65 ns before),
+       so a folding node is not yet shown to stay put; a pmos clamp was
+       tried and dropped because it cost 14 dB of gain at ff and 105 C
+   * - C1
+     - (review of the ramp clock generator) clkgen_phases read its current
+       from the supply that also fed the bias block, 42 uA at tt_3v3_27c
+       against 30 uA, while clkgen alone draws 19 uA
+     - measurement wrong
+     - the bias block has its own supply in the bench, so idd_ua is clkgen
+       alone
+     - clkgen_phases at every corner
+     - 19.1 to 21.2 uA
+   * - C2
+     - (review of the ramp clock generator) the phase bench ramped the supply
+       in 1 us, released rst 7.7 clocks after the ramp and measured nothing
+       before 10.2 us, so start-up of the phases was not shown
+     - measurement wrong
+     - a 2 us supply ramp with the reference, rst released at 10.7 us, and
+       the row phase_overlap holds the lower of each pair of lines that must
+       never be high together, from t = 0
+     - clkgen_phases at every corner
+     - at most 0.006 V; the review also found no overlap with the bias
+       reference delayed to 3 to 7 us at ss, 3.0 V, -40 C
