@@ -2,10 +2,10 @@ mod_dc whole modulator, 8 clocks of reset then 256 clocks at a DC input
 
 .param vin=0
 
-* under the time-step grid the default charge tolerance holds, and a relative tolerance
-* of 2e-3 gave the same 32 decisions after reset as 1e-4 at tt_3v3_27c, +0.7 FS, with
-* settled states within 0.08 mV (x1) and 0.5 mV (x2), for 45 % of the iterations
-.option reltol=2e-3 itl4=60
+* under the time-step grid the default charge tolerance holds; a relative tolerance of
+* 1e-3 gave the same 32 decisions after reset as 1e-4 at tt_3v3_27c, +0.7 FS, with
+* settled states within 0.07 mV (x1) and 0.5 mV (x2), for 53 % of the iterations
+.option reltol=1e-3 itl4=60
 .include spice/mahsigma.spice
 
 * supply and ground

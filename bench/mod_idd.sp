@@ -1,7 +1,7 @@
 mod_idd whole modulator supply current over 20 running clocks
 
 * relative tolerance and grid as in mod_dc
-.option reltol=2e-3 itl4=60
+.option reltol=1e-3 itl4=60
 
 .include spice/mahsigma.spice
 

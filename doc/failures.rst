@@ -90,23 +90,26 @@ Redrawn clkgen
   tt_3v3_27c; and a 49 um feedback resistor left 7.67 ns of non-overlap at
   ff_3v6_m40c, so 70 um was used.
 
-Whole-modulator time-step stalls, not solved
-  With the redrawn clkgen, chgtol=1e-16 and itl4=60, mod_dc stops with
-  "timestep too small, trouble with node avdd" 5 to 7 ns after a clock rise:
-  at ss_3v0_m40c for all three inputs and at tt_3v3_27c at +0.7 FS (169.5 us).
-  The other runs that completed (tt_3v3_27c at -0.7 FS, ss_3v0_105c at all
-  inputs, ff_3v6_m40c at -0.7 FS) track the input within 0.0145 % of FS. A
-  scratch copy with plain resistors in place of the four rhigh devices ran
-  past the point where the same copy with rhigh stopped, which points at the
-  resistor model at the feedback edges. Three attempts did not clear it:
-  a 2 ns step limit (the run at +0.7 FS, tt_3v3_27c, then stopped at 40.5 us),
-  the first clkgen with chgtol=1e-16 (the run at 0 FS, ss_3v0_m40c, stopped at
-  66.07 us, and each run at tt_3v3_27c took more than 41 CPU minutes), and the
-  first clkgen with the default charge tolerance (runs stopped between 0.7 us
-  and 75 us at tt_3v3_27c, ss_3v0_m40c and ff_3v6_m40c). Scratch runs with
-  abstol=1e-10, gmin=1e-10, rshunt=1e12, method=trap or 1 nF on avdd also
-  stopped. The redrawn clkgen is kept because it completes the most runs at
-  the lowest cost.
+Whole-modulator time-step stalls with the rhigh clkgen
+  With the redrawn clkgen, chgtol=1e-16 and itl4=60, mod_dc stopped with
+  "timestep too small, trouble with node avdd" 5 to 7 ns after a clock rise,
+  at ss_3v0_m40c for all three inputs and at tt_3v3_27c at +0.7 FS
+  (169.5 us). A 2 ns step limit, the first clkgen with either charge
+  tolerance, abstol=1e-10, gmin=1e-10, rshunt=1e12, method=trap and 1 nF on
+  avdd did not clear it. The stop fell where the slow RC of a lead delay
+  crossed the threshold of the inverter that it drives, and the record also
+  cost about 20 CPU minutes. clkgen was replaced by the ramp clkgen below.
+
+Ramp clkgen
+  The delays now come from current-starved ramps of one n-unit (5 uA from the
+  bench reference) into cap_cmim, with no rhigh. clkgen_phases reads 14.4 to
+  15.0 ns of non-overlap and 6.8 to 7.4 ns of lead at the four corners, and
+  19 to 21 uA. A first cut that drove each complement line straight from the
+  NAND core, to save four devices a side, left 1.5 ns of skew at ss_3v0_105c
+  against 1 ns, so the complements keep their small pre-inverter. The bench
+  first read the current of the bias block with that of clkgen and measured
+  its mid-rail crossings against a supply taken during the ramp; the bias
+  block now has its own source and the supply is read at 10 us.
 
 int1
 ----
