@@ -1,6 +1,7 @@
 startup supply ramp from discharged capacitors, common mode of both OTAs after 20 us
 
-.option itl4=60
+* a relative tolerance of 1e-3 read cm_error_mv 0.36 mV below 1e-4 at tt_3v3_27c
+.option reltol=1e-3 itl4=60
 
 .include spice/mahsigma.spice
 

@@ -374,12 +374,50 @@ Cost of the 256-clock record
 Time-step stalls on avdd with the first clkgen
   mod_dc stopped with "timestep too small, trouble with node avdd" at 110 us
   at tt_3v3_27c with the first clkgen and the default iteration limit. With
-  itl4=60 the same run reached the end of the record in 21 CPU minutes. A
-  scratch copy at +0.7 FS with the redrawn clkgen passed 16 us with
-  chgtol=1e-16 (3.5 CPU s per us), chgtol=1e-15 (3.1 s), or a 5 ns step limit
-  (2.6 s). mod_dc sets chgtol=1e-16 and itl4=60. startup and mod_idd, at
-  reltol=1e-4, set chgtol=1e-15, itl4=60 and a 5 ns step limit, which complete
-  at every corner.
+  itl4=60 the same run reached the end of the record in 21 CPU minutes.
+
+Time-step stalls and the breakpoint grid
+  The kit's MOS models are PSP through OSDI. When a Newton solve fails,
+  ngspice retries with an eighth of the step, and the OSDI devices start the
+  retry from the last, failed iterate rather than from a prediction, so the
+  retries fail too until the step is far below what the matrix can resolve.
+  A run therefore ends at the first failed Newton solve. These fall where a
+  slowly moving node sets off a fast chain (a ramp or RC crossing an inverter
+  threshold, a folding node recovering, the bias settling during the supply
+  ramp) while the step has grown. In a stalled run a node tied to 1 V through
+  1 kOhm and to avdd through 1 GOhm became the trouble node, so avdd itself had
+  moved by kilovolts between iterations. Three attempts, each on 30 to 60 us
+  of mod_dc, led to the present deck.
+
+  1. Tight charge tolerance. With the ramp clkgen, chgtol=1e-16 or 3e-16
+     completed 30.7 us at tt_3v3_27c and ss_3v0_m40c, but took 4.3 to 5 CPU s
+     per microsecond (about 20 CPU minutes a record), and at ff_3v6_m40c
+     3e-16 stopped during the supply ramp. Every looser setting stopped
+     between 1.4 and 11 us: chgtol=1e-15, trtol=15 or 30, reltol=2e-3.
+  2. Breakpoint grid at the default charge tolerance. A pwl source loaded
+     only by its own resistor puts breakpoints after each clock edge, where
+     ngspice restarts with a short step. Every 2 ns for 40 ns completed 30 us
+     at two corners; every 4 ns stopped in three of four runs; every 3 ns for
+     45 ns completed four of four. The first full record at ss_3v0_m40c then
+     stopped at 31.5 us, exactly on a clock edge, where a grid corner and a
+     clock corner lay a rounding error apart. The grid is now offset by
+     0.5 ns from the clock corners, and the ramp of the supply has its own
+     3 ns grid from a pulse source. Without the grid at the ramp a run
+     stopped at 1.27 us. A pulse with zero width gave no breakpoints.
+  3. Looser tolerances under the grid. reltol=2e-3 matched the decisions and
+     settled states of 1e-3 and 1e-4 over 32 clocks at tt_3v3_27c, and cost
+     17 % fewer iterations, but its first full record stopped at 50.5 us, and
+     with the present int1 and bias it stopped in four of four 60 us runs at
+     ff_3v6_m40c, ss_3v0_m40c and tt_3v3_27c. A 4.5 ns grid stopped in four
+     of four. itl4 of 20, 200 or 500 left a stall at the same instant, so it
+     is not the iteration limit.
+
+  With the first resized int1 (loads at 0.8 of the tail) and the bias block
+  without its rhigh divider and stacked replicas, the 3 ns grid, the default
+  charge tolerance and reltol=1e-3 completed 60 us in six of six runs at the
+  four corners, where the earlier int1 had stopped three of three at
+  ff_3v6_m40c. A record still costs more than the 4 CPU minutes aimed at; the
+  CPU table of the design page gives the measured figures.
 
 Port check on folded subcircuit lines
   xschem folds a .subckt line longer than 130 characters onto a continuation
