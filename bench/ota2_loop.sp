@@ -57,7 +57,7 @@ rrstib rstib_drive rstib 1k
 xota avdd avss inp inn outp outn vbp vbpc vbn vbnc ctrl int2_ota
 xsc avdd avss x1p x1n refp refn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + fbp fbpb fbn fbnb inp inn x2p x2n int2_sc
-xcmfb avdd avss x2p x2n ctrl vcm vbn p1 p2 p2b p1d p1db p2d p2db int2_cmfb
+xcmfb avdd avss x2p x2n ctrl vcm vbn p1 p1b p2 p2b p1d p1db p2d p2db int2_cmfb
 
 * probes: series voltage and shunt current injection on each side
 vinjp x2p outp dc 0 ac 0

@@ -52,12 +52,13 @@ C {lab_pin.sym} 800 80 0 0 {name=l42 lab=ctrl}
 C {lab_pin.sym} 800 100 0 0 {name=l43 lab=vcm}
 C {lab_pin.sym} 800 120 0 0 {name=l44 lab=vbn}
 C {lab_pin.sym} 800 140 0 0 {name=l52 lab=p1}
-C {lab_pin.sym} 800 160 0 0 {name=l53 lab=p2}
-C {lab_pin.sym} 800 180 0 0 {name=l54 lab=p2b}
-C {lab_pin.sym} 800 200 0 0 {name=l55 lab=p1d}
-C {lab_pin.sym} 800 220 0 0 {name=l56 lab=p1db}
-C {lab_pin.sym} 800 240 0 0 {name=l57 lab=p2d}
-C {lab_pin.sym} 800 260 0 0 {name=l58 lab=p2db}
+C {lab_pin.sym} 800 160 0 0 {name=l59 lab=p1b}
+C {lab_pin.sym} 800 180 0 0 {name=l53 lab=p2}
+C {lab_pin.sym} 800 200 0 0 {name=l54 lab=p2b}
+C {lab_pin.sym} 800 220 0 0 {name=l55 lab=p1d}
+C {lab_pin.sym} 800 240 0 0 {name=l56 lab=p1db}
+C {lab_pin.sym} 800 260 0 0 {name=l57 lab=p2d}
+C {lab_pin.sym} 800 280 0 0 {name=l58 lab=p2db}
 T {ota2 folded cascode, 20 uA; wire loads are inside the sub-cells} 0 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -600 -540 0 0 {name=p2 lab=avss}

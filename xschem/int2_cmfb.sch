@@ -21,34 +21,44 @@ T {Cr 100 fF, halves the cm error each clock} 260 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l9 lab=ctrl}
 C {lab_pin.sym} 600 30 0 0 {name=l10 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l11 lab=rcp}
-C {lab_pin.sym} -20 200 0 0 {name=l12 lab=p1}
-C {lab_pin.sym} 20 230 0 1 {name=l13 lab=vbn}
-C {lab_pin.sym} 20 200 0 1 {name=l14 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l15 lab=rcn}
-C {lab_pin.sym} 280 200 0 0 {name=l16 lab=p1}
-C {lab_pin.sym} 320 230 0 1 {name=l17 lab=vbn}
-C {lab_pin.sym} 320 200 0 1 {name=l18 lab=avss}
-T {nmos alone, a pmos half stays off near vbn. Same size as M6 and M8, whose charge on Cr they cancel} 0 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l19 lab=rcp}
-C {lab_pin.sym} -20 400 0 0 {name=l20 lab=p2}
-C {lab_pin.sym} 20 430 0 1 {name=l21 lab=ctrl}
-C {lab_pin.sym} 20 400 0 1 {name=l22 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=l23 lab=rcn}
-C {lab_pin.sym} 280 400 0 0 {name=l24 lab=p2}
-C {lab_pin.sym} 320 430 0 1 {name=l25 lab=ctrl}
-C {lab_pin.sym} 320 400 0 1 {name=l26 lab=avss}
-T {open on p2, ahead of the output side on p2d, so only their own charge reaches ctrl} 0 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MD l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {int2_tg.sym} 0 200 0 0 {name=x2 wn=1u wp=1u}
+C {lab_pin.sym} 0 200 0 0 {name=l11 lab=rcp}
+C {lab_pin.sym} 0 220 0 0 {name=l12 lab=vbn}
+C {lab_pin.sym} 0 240 0 0 {name=l13 lab=p1}
+C {lab_pin.sym} 0 260 0 0 {name=l14 lab=p1b}
+C {lab_pin.sym} 0 280 0 0 {name=l15 lab=avdd}
+C {lab_pin.sym} 0 300 0 0 {name=l16 lab=avss}
+C {int2_tg.sym} 320 200 0 0 {name=x4 wn=1u wp=1u}
+C {lab_pin.sym} 320 200 0 0 {name=l17 lab=rcn}
+C {lab_pin.sym} 320 220 0 0 {name=l18 lab=vbn}
+C {lab_pin.sym} 320 240 0 0 {name=l19 lab=p1}
+C {lab_pin.sym} 320 260 0 0 {name=l20 lab=p1b}
+C {lab_pin.sym} 320 280 0 0 {name=l21 lab=avdd}
+C {lab_pin.sym} 320 300 0 0 {name=l22 lab=avss}
+T {pmos halves off near vbn at every corner, drawn at the nmos width so that their overlap charge offsets that of the nmos,
+and the dummy is left with channel charge, which it tracks. x2 and x4 cancel on Cr what x6 and x8 draw as p2 rises} 0 320 0 0 0.2 0.2 {}
+C {int2_tg.sym} 0 400 0 0 {name=x6 wn=1u wp=1u}
+C {lab_pin.sym} 0 400 0 0 {name=l60 lab=rcp}
+C {lab_pin.sym} 0 420 0 0 {name=l61 lab=ctrl}
+C {lab_pin.sym} 0 440 0 0 {name=l62 lab=p2}
+C {lab_pin.sym} 0 460 0 0 {name=l63 lab=p2b}
+C {lab_pin.sym} 0 480 0 0 {name=l64 lab=avdd}
+C {lab_pin.sym} 0 500 0 0 {name=l65 lab=avss}
+C {int2_tg.sym} 320 400 0 0 {name=x8 wn=1u wp=1u}
+C {lab_pin.sym} 320 400 0 0 {name=l66 lab=rcn}
+C {lab_pin.sym} 320 420 0 0 {name=l67 lab=ctrl}
+C {lab_pin.sym} 320 440 0 0 {name=l68 lab=p2}
+C {lab_pin.sym} 320 460 0 0 {name=l69 lab=p2b}
+C {lab_pin.sym} 320 480 0 0 {name=l70 lab=avdd}
+C {lab_pin.sym} 320 500 0 0 {name=l71 lab=avss}
+T {open on p2, ahead of the output side on p2d, so only their own charge reaches ctrl} 0 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MD l=0.45u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l27 lab=ctrl}
 C {lab_pin.sym} 580 400 0 0 {name=l28 lab=p2b}
 C {lab_pin.sym} 620 430 0 1 {name=l29 lab=ctrl}
 C {lab_pin.sym} 620 400 0 1 {name=l30 lab=avss}
-T {dummy for the ctrl halves of M6 and M8, 1.2u because ctrl takes more than half of their charge} 600 460 0 0 0.2 0.2 {}
+T {dummy for the ctrl side of x6 and x8: ctrl takes more than half of their channel charge, and the pmos halves
+take back part of it, so 1.1u balances the phases} 600 560 0 0 0.2 0.2 {}
 C {int2_tg.sym} 0 600 0 0 {name=x1}
 C {lab_pin.sym} 0 600 0 0 {name=l31 lab=rop}
 C {lab_pin.sym} 0 620 0 0 {name=l32 lab=vcm}
@@ -87,6 +97,7 @@ C {iopin.sym} -600 -450 0 0 {name=p5 lab=ctrl}
 C {iopin.sym} -600 -420 0 0 {name=p6 lab=vcm}
 C {iopin.sym} -600 -390 0 0 {name=p7 lab=vbn}
 C {iopin.sym} -600 -360 0 0 {name=p8 lab=p1}
+C {iopin.sym} -600 -345 0 0 {name=p15 lab=p1b}
 C {iopin.sym} -600 -330 0 0 {name=p9 lab=p2}
 C {iopin.sym} -600 -300 0 0 {name=p10 lab=p2b}
 C {iopin.sym} -600 -270 0 0 {name=p11 lab=p1d}

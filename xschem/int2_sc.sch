@@ -147,16 +147,20 @@ C {sg13g2_pr/cap_cpara.sym} 2400 200 0 0 {name=C25 model=cparasitic C=20f spicep
 C {lab_pin.sym} 2400 170 0 0 {name=l93 lab=vcmi}
 C {lab_pin.sym} 2400 230 0 0 {name=l94 lab=avss}
 T {wire loads} 0 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 430 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 40 400 0 1 {name=l301 lab=tap}
-C {lab_pin.sym} 0 430 0 0 {name=l302 lab=p1}
-C {lab_pin.sym} 40 460 0 1 {name=l303 lab=vcmi}
-C {lab_pin.sym} 40 430 0 1 {name=l304 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 430 0 0 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 400 0 1 {name=l305 lab=tap}
-C {lab_pin.sym} 320 430 0 0 {name=l306 lab=p2}
-C {lab_pin.sym} 360 460 0 1 {name=l307 lab=inn}
-C {lab_pin.sym} 360 430 0 1 {name=l308 lab=avss}
+C {int2_tg.sym} 0 400 0 0 {name=x1 wn=2u wp=2u}
+C {lab_pin.sym} 0 400 0 0 {name=l95 lab=tap}
+C {lab_pin.sym} 0 420 0 0 {name=l96 lab=vcmi}
+C {lab_pin.sym} 0 440 0 0 {name=l97 lab=p1}
+C {lab_pin.sym} 0 460 0 0 {name=l98 lab=p1b}
+C {lab_pin.sym} 0 480 0 0 {name=l99 lab=avdd}
+C {lab_pin.sym} 0 500 0 0 {name=l100 lab=avss}
+C {int2_tg.sym} 320 400 0 0 {name=x2 wn=2u wp=2u}
+C {lab_pin.sym} 320 400 0 0 {name=l101 lab=tap}
+C {lab_pin.sym} 320 420 0 0 {name=l102 lab=inn}
+C {lab_pin.sym} 320 440 0 0 {name=l103 lab=p2}
+C {lab_pin.sym} 320 460 0 0 {name=l104 lab=p2b}
+C {lab_pin.sym} 320 480 0 0 {name=l105 lab=avdd}
+C {lab_pin.sym} 320 500 0 0 {name=l106 lab=avss}
 C {int2_tg.sym} 640 400 0 0 {name=x3}
 C {lab_pin.sym} 640 400 0 0 {name=l107 lab=bap}
 C {lab_pin.sym} 640 420 0 0 {name=l108 lab=x1p}
@@ -178,26 +182,34 @@ C {lab_pin.sym} 1280 440 0 0 {name=l121 lab=p1d}
 C {lab_pin.sym} 1280 460 0 0 {name=l122 lab=p1db}
 C {lab_pin.sym} 1280 480 0 0 {name=l123 lab=avdd}
 C {lab_pin.sym} 1280 500 0 0 {name=l124 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1620 430 0 0 {name=M6 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1640 400 0 1 {name=l309 lab=bbp}
-C {lab_pin.sym} 1600 430 0 0 {name=l310 lab=fbpb}
-C {lab_pin.sym} 1640 460 0 1 {name=l311 lab=refp}
-C {lab_pin.sym} 1640 430 0 1 {name=l312 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 630 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 40 600 0 1 {name=l313 lab=bbp}
-C {lab_pin.sym} 0 630 0 0 {name=l314 lab=fbn}
-C {lab_pin.sym} 40 660 0 1 {name=l315 lab=refn}
-C {lab_pin.sym} 40 630 0 1 {name=l316 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 630 0 0 {name=M8 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 360 600 0 1 {name=l317 lab=tan}
-C {lab_pin.sym} 320 630 0 0 {name=l318 lab=p1}
-C {lab_pin.sym} 360 660 0 1 {name=l319 lab=vcmi}
-C {lab_pin.sym} 360 630 0 1 {name=l320 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 630 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 600 0 1 {name=l321 lab=tan}
-C {lab_pin.sym} 640 630 0 0 {name=l322 lab=p2}
-C {lab_pin.sym} 680 660 0 1 {name=l323 lab=inp}
-C {lab_pin.sym} 680 630 0 1 {name=l324 lab=avss}
+C {int2_tg.sym} 1600 400 0 0 {name=x6}
+C {lab_pin.sym} 1600 400 0 0 {name=l125 lab=bbp}
+C {lab_pin.sym} 1600 420 0 0 {name=l126 lab=refp}
+C {lab_pin.sym} 1600 440 0 0 {name=l127 lab=fbp}
+C {lab_pin.sym} 1600 460 0 0 {name=l128 lab=fbpb}
+C {lab_pin.sym} 1600 480 0 0 {name=l129 lab=avdd}
+C {lab_pin.sym} 1600 500 0 0 {name=l130 lab=avss}
+C {int2_tg.sym} 0 600 0 0 {name=x7}
+C {lab_pin.sym} 0 600 0 0 {name=l131 lab=bbp}
+C {lab_pin.sym} 0 620 0 0 {name=l132 lab=refn}
+C {lab_pin.sym} 0 640 0 0 {name=l133 lab=fbn}
+C {lab_pin.sym} 0 660 0 0 {name=l134 lab=fbnb}
+C {lab_pin.sym} 0 680 0 0 {name=l135 lab=avdd}
+C {lab_pin.sym} 0 700 0 0 {name=l136 lab=avss}
+C {int2_tg.sym} 320 600 0 0 {name=x8 wn=2u wp=2u}
+C {lab_pin.sym} 320 600 0 0 {name=l137 lab=tan}
+C {lab_pin.sym} 320 620 0 0 {name=l138 lab=vcmi}
+C {lab_pin.sym} 320 640 0 0 {name=l139 lab=p1}
+C {lab_pin.sym} 320 660 0 0 {name=l140 lab=p1b}
+C {lab_pin.sym} 320 680 0 0 {name=l141 lab=avdd}
+C {lab_pin.sym} 320 700 0 0 {name=l142 lab=avss}
+C {int2_tg.sym} 640 600 0 0 {name=x9 wn=2u wp=2u}
+C {lab_pin.sym} 640 600 0 0 {name=l143 lab=tan}
+C {lab_pin.sym} 640 620 0 0 {name=l144 lab=inp}
+C {lab_pin.sym} 640 640 0 0 {name=l145 lab=p2}
+C {lab_pin.sym} 640 660 0 0 {name=l146 lab=p2b}
+C {lab_pin.sym} 640 680 0 0 {name=l147 lab=avdd}
+C {lab_pin.sym} 640 700 0 0 {name=l148 lab=avss}
 C {int2_tg.sym} 960 600 0 0 {name=x10}
 C {lab_pin.sym} 960 600 0 0 {name=l149 lab=ban}
 C {lab_pin.sym} 960 620 0 0 {name=l150 lab=x1n}
@@ -219,26 +231,34 @@ C {lab_pin.sym} 1600 640 0 0 {name=l163 lab=p1d}
 C {lab_pin.sym} 1600 660 0 0 {name=l164 lab=p1db}
 C {lab_pin.sym} 1600 680 0 0 {name=l165 lab=avdd}
 C {lab_pin.sym} 1600 700 0 0 {name=l166 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 830 0 0 {name=M13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 40 800 0 1 {name=l325 lab=bbn}
-C {lab_pin.sym} 0 830 0 0 {name=l326 lab=fbp}
-C {lab_pin.sym} 40 860 0 1 {name=l327 lab=refn}
-C {lab_pin.sym} 40 830 0 1 {name=l328 lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 830 0 0 {name=M14 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 360 800 0 1 {name=l329 lab=bbn}
-C {lab_pin.sym} 320 830 0 0 {name=l330 lab=fbnb}
-C {lab_pin.sym} 360 860 0 1 {name=l331 lab=refp}
-C {lab_pin.sym} 360 830 0 1 {name=l332 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 830 0 0 {name=M15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 800 0 1 {name=l333 lab=inn}
-C {lab_pin.sym} 640 830 0 0 {name=l334 lab=rsti}
-C {lab_pin.sym} 680 860 0 1 {name=l335 lab=vcmi}
-C {lab_pin.sym} 680 830 0 1 {name=l336 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 830 0 0 {name=M16 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 800 0 1 {name=l337 lab=inp}
-C {lab_pin.sym} 960 830 0 0 {name=l338 lab=rsti}
-C {lab_pin.sym} 1000 860 0 1 {name=l339 lab=vcmi}
-C {lab_pin.sym} 1000 830 0 1 {name=l340 lab=avss}
+C {int2_tg.sym} 0 800 0 0 {name=x13}
+C {lab_pin.sym} 0 800 0 0 {name=l167 lab=bbn}
+C {lab_pin.sym} 0 820 0 0 {name=l168 lab=refn}
+C {lab_pin.sym} 0 840 0 0 {name=l169 lab=fbp}
+C {lab_pin.sym} 0 860 0 0 {name=l170 lab=fbpb}
+C {lab_pin.sym} 0 880 0 0 {name=l171 lab=avdd}
+C {lab_pin.sym} 0 900 0 0 {name=l172 lab=avss}
+C {int2_tg.sym} 320 800 0 0 {name=x14}
+C {lab_pin.sym} 320 800 0 0 {name=l173 lab=bbn}
+C {lab_pin.sym} 320 820 0 0 {name=l174 lab=refp}
+C {lab_pin.sym} 320 840 0 0 {name=l175 lab=fbn}
+C {lab_pin.sym} 320 860 0 0 {name=l176 lab=fbnb}
+C {lab_pin.sym} 320 880 0 0 {name=l177 lab=avdd}
+C {lab_pin.sym} 320 900 0 0 {name=l178 lab=avss}
+C {int2_tg.sym} 640 800 0 0 {name=x15 wn=2u wp=2u}
+C {lab_pin.sym} 640 800 0 0 {name=l179 lab=inn}
+C {lab_pin.sym} 640 820 0 0 {name=l180 lab=vcmi}
+C {lab_pin.sym} 640 840 0 0 {name=l181 lab=rsti}
+C {lab_pin.sym} 640 860 0 0 {name=l182 lab=rstib}
+C {lab_pin.sym} 640 880 0 0 {name=l183 lab=avdd}
+C {lab_pin.sym} 640 900 0 0 {name=l184 lab=avss}
+C {int2_tg.sym} 960 800 0 0 {name=x16 wn=2u wp=2u}
+C {lab_pin.sym} 960 800 0 0 {name=l185 lab=inp}
+C {lab_pin.sym} 960 820 0 0 {name=l186 lab=vcmi}
+C {lab_pin.sym} 960 840 0 0 {name=l187 lab=rsti}
+C {lab_pin.sym} 960 860 0 0 {name=l188 lab=rstib}
+C {lab_pin.sym} 960 880 0 0 {name=l189 lab=avdd}
+C {lab_pin.sym} 960 900 0 0 {name=l190 lab=avss}
 C {int2_tg.sym} 1280 800 0 0 {name=x17}
 C {lab_pin.sym} 1280 800 0 0 {name=l191 lab=outp}
 C {lab_pin.sym} 1280 820 0 0 {name=l192 lab=outn}
@@ -247,7 +267,9 @@ C {lab_pin.sym} 1280 860 0 0 {name=l194 lab=rstib}
 C {lab_pin.sym} 1280 880 0 0 {name=l195 lab=avdd}
 C {lab_pin.sym} 1280 900 0 0 {name=l196 lab=avss}
 T {v = 1 puts the outp side Cs2b on refp and the outn side on refn} 0 1700 0 0 0.2 0.2 {}
-T {single nmos where the node sits at vcmi or refn, single pmos at refp, where the other half of a gate would barely conduct} 0 1740 0 0 0.2 0.2 {}
+T {gates at vcmi and the summing nodes (x1, x2, x8, x9, x15, x16): the pmos is off below about 1.2 V at every corner,
+so it is drawn at the nmos width, where its overlap charge offsets that of the nmos} 0 1740 0 0 0.2 0.2 {}
+T {dac gates at 2u and 4u: at refp the pmos alone conducts, 2.3 to 3.1 kOhm, and at refn the nmos, 0.6 to 1.8 kOhm} 0 1820 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -600 -540 0 0 {name=p2 lab=avss}
 C {iopin.sym} -600 -510 0 0 {name=p3 lab=x1p}

@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=wn ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avss}
-T {Ron about 1.5 kOhm at 1.5 V, ss, -40 C} 90 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {widths set per instance, 2u and 4u unless given: Ron about 1.4 kOhm at 1.5 V, ss, -40 C} 90 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M2 l=0.4u w=wp ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=b}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=a}

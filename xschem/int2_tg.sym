@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
+K {type=subcircuit format="@name @pinlist @symname wn=@wn wp=@wp" template="name=x1 wn=2u wp=4u"}
 V {}
 S {}
 E {}
@@ -22,3 +22,4 @@ B 5 -2.5 97.5 2.5 102.5 {name=avss dir=inout}
 T {avss} 5 94 0 0 0.15 0.15 {}
 T {@symname} 10 -30 0 0 0.2 0.2 {}
 T {@name} 10 -45 0 0 0.2 0.2 {}
+T {wn=@wn wp=@wp} 10 115 0 0 0.15 0.15 {}
