@@ -11,7 +11,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 VIN ?= 0.0
 CORNER ?= tt_3v3_27c
 
-.PHONY: all netlists run test check clean
+CROSSINGS := ss_3v6_m40c ff_3v0_105c ss_bcs_3v0_105c ff_wcs_3v6_m40c
+CROSSING_BENCHES := clkgen_phases cmp_decide bias_op int1_step ota1_dc ota2_loop startup
+CROSSING_INPUTS := -0.35 0.7
+
+.PHONY: all netlists run test check crossings clean
 
 all: netlists
 
@@ -38,6 +42,24 @@ check: netlists test
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+# one run at a time; a failing run is logged and the next one goes on
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "$$bench at $$corner"; \
+	    /usr/bin/time -f "cpu %U s, wall %e s" signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      --out build/signoff/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1; \
+	    cat build/crossings/$${bench}_$$corner.log; \
+	  done; \
+	  for vin in $(CROSSING_INPUTS); do \
+	    echo "mod_dc at $$corner, vin = $$vin"; \
+	    /usr/bin/time -f "cpu %U s, wall %e s" signoff sim crossings/crossings.toml mod_dc --corner $$corner --at vin=$$vin --samples 0 -j 1 \
+	      --out build/signoff/crossings/mod_dc_$${vin}_$$corner > build/crossings/mod_dc_$${vin}_$$corner.log 2>&1; \
+	    cat build/crossings/mod_dc_$${vin}_$$corner.log; \
+	  done; \
 	done
 
 clean:

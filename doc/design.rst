@@ -157,45 +157,62 @@ sinks                  2 n-units as one nmos w=4u l=2u a side, on ctrl  common-m
 NMOS cascodes          w=2u l=0.5u on vbnc                              folding pole
 PMOS loads             one p-unit and a w=6u l=0.5u cascode per side    5 uA output branches
 CMFB                   Cc = Cr = 100 fF per side                        common-mode error halves each clock
-CMFB switches          nmos 1u/0.45u at vbn and ctrl, dummy 1.2u        charge on ctrl cancels
-switches               nmos 2u alone at vcmi and refn, pmos 4u alone    the other half of a gate would barely conduct
-                       at refp, nmos 2u / pmos 4u gates elsewhere
+CMFB switches          gates of nmos 1u and pmos 1u at vbn and ctrl,    charge on ctrl cancels
+                       dummy nmos 1.1u on ctrl
+switches at vcmi       gates of nmos 2u and pmos 2u (top plates,        pmos half off, its overlap charge offsets
+and summing nodes      summing nodes, reset)                            that of the nmos
+other switches         gates of nmos 2u and pmos 4u                     at refp the pmos alone conducts
 Cs2a, Cs2b, Cf2        2, 1 and 8 units of 100 fF per side              a2 = 0.25, a2 c2 = 0.125
 =====================  ===============================================  =============================================
+
+Every switch of int2 is a transmission gate (the sub-cell int2_tg, whose
+widths are set for each instance). Near vbn, ctrl and vcmi (0.8 to 1.3 V) the
+PMOS half is off at every corner, with more than 25 kOhm at 1.3 V and more
+than 1 MOhm at 1.1 V against about 1 kOhm for the NMOS (scratch testbench,
+schematic, at the four corners), so it carries no signal there. It is drawn
+at the width of its NMOS, because an off sg13_hv_nmos and sg13_hv_pmos of
+equal width couple the same overlap charge within 7 % (scratch testbench at
+tt_3v3_27c, ss_3v0_m40c and ff_3v6_m40c). The PMOS half then takes back the
+overlap charge of the NMOS as the gate opens and leaves mainly channel charge,
+which an NMOS dummy tracks over the corners. At refp (2.0 V) the roles turn
+over: the NMOS reaches 230 kOhm at ss_3v0_m40c, and the 4u PMOS alone carries
+the charge with 2.3 to 3.1 kOhm, so the DAC, bottom-plate and output gates
+keep the 2u and 4u of int2_tg.
 
 The CMFB refreshes Cr to vcm - vbn in phi1 and places it across Cc in phi2.
 ctrl floats with Cc in phi1, so any charge left on it moves the output common
 mode by that charge over 2 Cc, and the CMFB switches are arranged to cancel
-it. The switches at vbn (M2, M4) and at ctrl (M6, M8) are single NMOS of
-equal size, because a PMOS half stays off near vbn. They open on p1 and p2,
-ahead of the output-side gates on p1d and p2d, so that only their own charge
-remains on Cr and ctrl. What M6 and M8 release onto ctrl as p2 falls is taken
-back by a dummy on ctrl driven by p2b. It is 1.2 times one switch rather than
-equal to it, because ctrl, with its larger capacitance, takes more than half
-of the released charge. What M2 and M4 leave on Cr cancels what M6 and M8
-draw from Cr and ctrl as p2 rises.
+it. The gates at vbn (x2, x4) and at ctrl (x6, x8) are of equal size and open
+on p1 and p2, ahead of the output-side gates on p1d and p2d, so that only
+their own charge remains on Cr and ctrl. What x2 and x4 leave on Cr cancels
+what x6 and x8 draw from Cr and ctrl as p2 rises. What x6 and x8 release onto
+ctrl as p2 falls is taken back by an NMOS dummy on ctrl driven by p2b. ctrl,
+with its larger capacitance, takes more than half of the released channel
+charge, while the PMOS halves return part of it, so the dummy is 1.1 times one
+NMOS half. The 1.2u dummy of the single-NMOS switches left int2 at +3.1 mV at
+the end of phi1 against +8.4 mV at the end of phi2 (tt_3v3_27c), and 1.0u
+balanced tt_3v3_27c but left +11.3 mV at the end of phi1 at ff_3v6_m40c
+(scratch testbench of int2 with bias, clkgen and cmp, schematic).
 
 The common-mode offset that remains comes from the sinks. Their drains sit at
 the folding nodes, well below the drain of the bias diode, so the sink needs
-ctrl 9 to 16 mV above vbn to carry the tail and load currents (scratch
-testbench of int2 with bias, clkgen and cmp, schematic). Putting the whole
-sink on ctrl doubles the CMFB transconductance and halves this offset
-against a sink split between vbn and ctrl. int2 draws 20.7 uA at tt_3v3_27c
-in the same scratch testbench.
+ctrl 12 to 16 mV above vbn to carry the tail and load currents (same scratch
+testbench). Putting the whole sink on ctrl doubles the CMFB transconductance
+and halves this offset against a sink split between vbn and ctrl. int2 draws
+20.7 uA at tt_3v3_27c in the same scratch testbench.
 
 The startup testbench prints the common mode of each OTA at the end of phi1
-and of phi2. int2's own figures, on the schematic:
+and of phi2. int2's own figures, on the schematic, with ota2_pm from
+ota2_loop:
 
-=============  ==============  ==============
-corner         end of phi1     end of phi2
-=============  ==============  ==============
-tt_3v3_27c     +7.7 mV         +8.1 mV
-ss_3v0_105c    +5.6 mV         +6.7 mV
-ss_3v0_m40c    +10.0 mV        +10.9 mV
-ff_3v6_m40c    +9.9 mV         +8.6 mV
-=============  ==============  ==============
-
-With three mismatch samples at tt_3v3_27c they stay within 6.2 to 14.5 mV.
+=============  ==============  ==============  ==========
+corner         end of phi1     end of phi2     ota2_pm
+=============  ==============  ==============  ==========
+tt_3v3_27c     +4.0 mV         +8.1 mV         82.0 deg
+ss_3v0_105c    +2.6 mV         +6.7 mV         82.3 deg
+ss_3v0_m40c    +6.9 mV         +10.9 mV        82.8 deg
+ff_3v6_m40c    +5.3 mV         +8.4 mV         82.0 deg
+=============  ==============  ==============  ==========
 
 cmp is a StrongARM latch (tail and pair nmos 4u/0.45u) clocked by p1, two
 equal inverter buffers per side so that the SR latch loads both outputs alike,
@@ -225,6 +242,57 @@ vbnc and vbpc in 5 uA branches. The cascode gates come from replicas stacked
 on four units in series, which keep 0.155 to 0.189 V above Vdsat over the
 corners. vcmi is avdd/3 from an rhigh divider, buffered by a PMOS follower with
 5.6 pF on its output.
+
+Comparator offset
+-----------------
+
+An input offset Vos of the comparator moves the decision threshold from
+x2 = 0 to x2 = Vos. With y2 = x2 - Vos the loop reads::
+
+    x1 += a1 (u - v),  y2 += a2 x1 - a2 c2 v,  v = +1 where y2 >= 0
+
+These are the equations of the ideal loop, started from y2 = -Vos. The bit
+stream and x1 follow the ideal loop from that start, and the states of the
+second integrator are its y2 plus Vos. The comparator decides on y2, so its overdrive, and
+with it the decision time, is that of the ideal loop. The finite gain of
+OTA2 leaks x2 rather than y2, which adds a DC input of about lambda Vos to the
+second integrator, with lambda about 0.1 % (ota2_loop reads a loop gain of 62
+to 68 dB). The loop takes it up with a shift of x1 by lambda Vos / a2, under
+1 % of Vos, and the density does not move.
+
+The offset is therefore bounded by the swing of the second integrator. From
+reset the ideal loop's states reach 0.356 V at +0.7 FS DC and 0.61 V with a
+-1 dBFS tone (0.3 kHz, 65536 clocks), which leaves 0.39 V below the 1.0 V of
+int2_swing. The comparator is given 100 mV, a quarter of it, and the rest is
+kept for the finite gain and settling of OTA2, its common-mode error and the
+phi2 kick of the waveform. Because the loop starts from y2 = -Vos rather than
+from zero, the shift is not exactly Vos at every clock. With thresholds from
+-100 to +100 mV the difference equations kept the states within 0.36 V at DC
+inputs up to +-0.7 FS and within 0.71 V with -1 dBFS tones at 0.3, 1 and
+1.9 kHz, and left the 256-clock densities at 0 and +-0.7 FS unchanged (a
+scratch run of the equations of scripts/loop.tcl with the threshold moved).
+The row cmp_offset holds the mean plus and minus three standard deviations of
+10 mismatch samples at tt_3v3_27c within +-100 mV. The rows decision_margin
+and decision_errors, at +-1 mV, hold the nominal comparator alone.
+
+The testbench cmp_offset runs cmp with the clock generator, the int2 load on
+x2 and the DAC select loads. A bench servo integrates the decisions onto x2,
+stepping it down after a 1 and up after a 0, by 30 mV in the first clock and
+by 0.75 of the step before in each clock after, so it can reach 120 mV. The
+offset is the midpoint between the highest x2 decided 0 and the lowest decided
+1 over the last six of 19 decisions, where the steps are under 1 mV and the
+decisions mostly alternate, as they do in the loop. On the schematic at
+tt_3v3_27c (mV):
+
+======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+1       2       3       4       5       6       7       8       9       10
+======  ======  ======  ======  ======  ======  ======  ======  ======  ======
++1.65   -8.20   -6.20   +10.35  -3.44   +24.65  +14.05  +2.44   +3.16   -20.73
+======  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+The mean is +1.8 mV and the standard deviation 12.7 mV, so the three-sigma
+range is -36.3 to +39.8 mV against +-100 mV. Each sample costs about 70 CPU s.
+Without mismatch the testbench reads +0.03 mV.
 
 Current budget
 --------------

@@ -238,6 +238,45 @@ Loop-bench operating points
   comparator is held in reset there with 10 fF per input. The phi2 operating
   point needs rshunt=1e12.
 
+Single-device switches in int2
+  The common-mode rework had replaced ten signal-path switches of int2 (top
+  plates at vcmi and the summing nodes, the DAC switches at refp and refn, the
+  reset switches) and the four CMFB switches at vbn and ctrl by single NMOS
+  or PMOS devices, where the specification asks for transmission gates. All
+  of them are int2_tg gates again, with widths set per instance. Where the
+  PMOS half stays off (vbn, ctrl, vcmi) it is drawn at the NMOS width, whose
+  overlap charge it matches within 7 %, so that the dummy on ctrl is left
+  mostly with channel charge.
+
+ctrl dummy unbalanced by the PMOS halves
+  With the 1.2u dummy kept from the single-NMOS switches, the PMOS halves
+  returned charge onto ctrl as p2 fell, and int2 sat at +3.1 mV at the end of
+  phi1 against +8.4 mV at the end of phi2 (scratch testbench of int2 with
+  bias, clkgen and cmp, tt_3v3_27c). A 1.0u dummy balanced tt_3v3_27c
+  (+8.1 and +8.3 mV) but left +11.3 mV at the end of phi1 at ff_3v6_m40c, so
+  1.1u was kept (+7.9 and +9.5 mV at ff_3v6_m40c, +7.7 and +10.7 mV at
+  ss_3v0_m40c). A PMOS half of 3.5 times the NMOS width, which cancels the
+  NMOS charge on a 100 fF node at 0.85 to 1.1 V in a scratch testbench, gave
+  -11.5 mV at the end of phi1 with the 1.2u dummy, and was not kept because
+  its feedthrough follows the supply while the NMOS channel charge that the
+  dummy tracks does not.
+
+Comparator offset testbench too costly
+  A first cmp_offset read the threshold from three slow ramps of x2 (one
+  coarse ramp of 40 clocks, then fine ramps up and down of 24 clocks each)
+  and took 7 CPU minutes a sample at tt_3v3_27c, because the clock generator
+  costs about 4 CPU s per simulated microsecond. A servo that steps x2 toward
+  the threshold with shrinking steps brackets it within 0.2 mV in 19
+  decisions, about 70 CPU s a sample.
+
+cmp_offset time-step stalls
+  Two of ten mismatch samples at tt_3v3_27c stopped with "timestep too small,
+  trouble with node avdd", at 20.52 us and 2.02 us, each 20 ns after a clock
+  edge, with a 20 ns step limit and the default iteration limit. The testbench
+  now includes the time-step grid of the whole-modulator benches and sets
+  itl4=60. All ten samples then completed, and the three samples that had
+  completed before moved by less than 0.1 mV.
+
 Whole modulator
 ---------------
 
