@@ -39,7 +39,7 @@ C {lab_pin.sym} 300 60 0 0 {name=l9 lab=x2p}
 C {lab_pin.sym} 300 80 0 0 {name=l10 lab=x2n}
 C {lab_pin.sym} 300 100 0 0 {name=l11 lab=sb}
 C {lab_pin.sym} 300 120 0 0 {name=l12 lab=rb}
-C {cmp_inv.sym} 300 300 0 0 {name=xsb1}
+C {cmp_skew.sym} 300 300 0 0 {name=xsb1}
 C {lab_pin.sym} 300 300 0 0 {name=l13 lab=sb}
 C {lab_pin.sym} 300 320 0 0 {name=l14 lab=sbi}
 C {lab_pin.sym} 300 340 0 0 {name=l15 lab=avdd}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 300 450 0 0 {name=l17 lab=sbi}
 C {lab_pin.sym} 300 470 0 0 {name=l18 lab=sbd}
 C {lab_pin.sym} 300 490 0 0 {name=l19 lab=avdd}
 C {lab_pin.sym} 300 510 0 0 {name=l20 lab=avss}
-C {cmp_inv.sym} 450 300 0 0 {name=xrb1}
+C {cmp_skew.sym} 450 300 0 0 {name=xrb1}
 C {lab_pin.sym} 450 300 0 0 {name=l21 lab=rb}
 C {lab_pin.sym} 450 320 0 0 {name=l22 lab=rbi}
 C {lab_pin.sym} 450 340 0 0 {name=l23 lab=avdd}
