@@ -10,7 +10,7 @@ vground avss 0 0
 vbsupply bsupply 0 {vdd}
 rbsupply bsupply bvdd 1
 iref 0 ibias 5u
-xbias bvdd avss ibias vbp vbpc vbn vbnc vcmi bias
+xbias bvdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k

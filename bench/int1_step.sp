@@ -6,6 +6,10 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
+* time-step grid of the whole-modulator benches, over the bias start-up and every clock edge
+.param ramp_grid=245
+.include bench/timestep_grid.inc
+
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * clock rises at 0.5 us and every microsecond after; reset falls in phi1 of the ninth clock
@@ -83,10 +87,15 @@ let p30 = p_low + 0.3 * (p_final - p_low)
 let p70 = p_low + 0.7 * (p_final - p_low)
 let n30 = n_high - 0.3 * (n_high - n_final)
 let n70 = n_high - 0.7 * (n_high - n_final)
-meas tran t_p30 when v(x1p)=$&p30 rise=1 from=t_p2_rise
-meas tran t_p70 when v(x1p)=$&p70 rise=1 from=t_p2_rise
-meas tran t_n30 when v(x1n)=$&n30 fall=1 from=t_p2_rise
-meas tran t_n70 when v(x1n)=$&n70 fall=1 from=t_p2_rise
+* the common mode jumps up at the phi2 edge, so each side is timed from its own extreme
+let t_p_low = -1
+let t_n_high = -1
+meas tran t_p_low min_at v(x1p) from=t_p2_rise to=t_final
+meas tran t_n_high max_at v(x1n) from=t_p2_rise to=t_final
+meas tran t_p30 when v(x1p)=$&p30 rise=1 from=t_p_low
+meas tran t_p70 when v(x1p)=$&p70 rise=1 from=t_p_low
+meas tran t_n30 when v(x1n)=$&n30 fall=1 from=t_n_high
+meas tran t_n70 when v(x1n)=$&n70 fall=1 from=t_n_high
 let slew_rise = 1e-6 * 0.4 * (p_final - p_low) / (t_p70 - t_p30)
 let slew_fall = 1e-6 * 0.4 * (n_high - n_final) / (t_n70 - t_n30)
 
@@ -108,7 +117,7 @@ if abs(step - 0.5) > 0.05
   echo "int1_step: the phi2 step was $&step V, not 0.5 V"
   let bad = bad + 1
 end
-if (p_low < 0) or (n_high < 0) or (t_p30 < 0) or (t_p70 <= t_p30) or (t_n30 < 0) or (t_n70 <= t_n30) or (fold_max < 0) or (fold_start < 0)
+if (p_low < 0) or (n_high < 0) or (t_p_low < 0) or (t_n_high < 0) or (t_p30 < 0) or (t_p70 <= t_p30) or (t_n30 < 0) or (t_n70 <= t_n30) or (fold_max < 0) or (fold_start < 0)
   echo "int1_step: a slew or folding-node measurement failed"
   let bad = bad + 1
 end

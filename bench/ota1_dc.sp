@@ -6,6 +6,10 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
+* time-step grid of the whole-modulator benches, over the bias start-up and every clock edge
+.param ramp_grid=245
+.include bench/timestep_grid.inc
+
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * clock rises at 0.5 us and every microsecond after; reset falls in phi1 of the ninth clock

@@ -451,6 +451,45 @@ Time-step stalls and the breakpoint grid
      of four. itl4 of 20, 200 or 500 left a stall at the same instant, so it
      is not the iteration limit.
 
+  After the transmission gates of int2 got their PMOS halves back, the 3 ns
+  grid stopped in eight of ten full records, at ff_3v6_m40c where the lead
+  ramps of clkgen cross their inverters (7 to 9 ns after an edge) and at
+  ss_3v0_m40c about 20 ns after an edge, where the comparator decides. The
+  grid now steps every 0.75 ns in those two windows (5 to 10 ns and 17 to
+  25 ns after each edge), and every 2 to 3 ns elsewhere. That grid completed
+  four of five records. The fifth stopped in the regeneration of the
+  StrongARM from a near-balanced input, even with 0.05 ns steps.
+
+Stall in a near-balanced comparator decision
+  With a small differential at its input, the StrongARM outputs hung near
+  mid-rail for several nanoseconds, where both first inverters of the output
+  buffers conducted and fed the latch's slow regeneration straight into the
+  SR latch. The run stopped there at ss_3v0_m40c. The first buffers are now
+  skewed (cmp_skew: PMOS 1u/1u, NMOS 2u/0.45u, threshold near 0.9 V), so the
+  buffer switches only once the falling output has regenerated, and the run
+  then completed. All twelve 256-clock records of the sign-off run completed
+  with this comparator and the window grid.
+
+Block benches without the grid
+  ota1_dc stopped at 0.77 us at tt_3v3_27c (during the bias start-up, after
+  the first clock edge), int1_step at 4.02 us at ff_3v6_m40c and one offset
+  sample at 7.52 us, each with "timestep too small, trouble with node avdd".
+  These benches use the same clock and clkgen as mod_dc but ran without its
+  breakpoint grid. They now include bench/timestep_grid.inc, and ota1_dc and
+  int1_step completed at the four corners with it.
+
+int1_step settling not printed
+  After the OTA1 rework, the output common mode jumps up by 50 to 110 mV at
+  the phi2 edge, so x1p first rose through 70 % of its way back before it
+  dipped. The slew measurement found that crossing first, judged its own
+  result out of order and printed no settle_ns at any corner. Each side is
+  now timed from its own extreme (min_at and max_at).
+
+Stale bias port list in cmp_offset
+  The bias block gained the vbcm output while cmp_offset was written, and
+  the bench still named nine ports, so every sample stopped with "Too few
+  parameters for subcircuit type bias". The bench names vbcm now.
+
   With the first resized int1 (loads at 0.8 of the tail) and the bias block
   without its rhigh divider and stacked replicas, the 3 ns grid, the default
   charge tolerance and reltol=1e-3 completed 60 us in six of six runs at the
