@@ -101,15 +101,18 @@ higher there. phi1 therefore binds the phase margin and the non-dominant pole
 must sit at 300 Mrad/s or more. The benches int1_step and ota1_loop measure
 these.
 
-The discharge of the tail node of the pair is not in this budget. At the
-start of the kick the summing node falls by about 0.44 V within a few
-nanoseconds, the tail node follows it, and the on side of the pair passes its
-charge as a pulse of about 160 uA on top of the tail current (a probed
-int1_step at ss_3v0_m40c, schematic). No sink sized for the steady kick takes
-that pulse, so the folding node of that side still rises, for about 22 ns
-above 0.8 V at that corner against 65 ns with the first sizing. int1_step prints its highest point (fold_max_v) beside the slew of
-each side (slew_rise_vus, slew_fall_vus) and the output common-mode excursion
-in the kick (cm_kick_mv).
+The wells of the input pair are tied to avdd, not to the tail. With the wells
+on the tail, the summing node fell by about 0.44 V at the start of the kick,
+the tail node and its well capacitance followed it, and the on side of the
+pair passed that charge as a pulse of about 160 uA on top of the tail current,
+which lifted its folding node to 1.77 V at ss_3v0_m40c with the cascode cut
+off. On avdd the well no longer loads the tail node, and the folding nodes
+rise by at most about 0.2 V in the kick at every corner (int1_step,
+schematic). The body effect this costs lifts Vsg of the pair by about 0.1 V,
+which the tail keeps in saturation at ss_3v0_m40c (ota1_dc walks its full
+range there). int1_step prints the highest folding-node voltage
+(fold_max_v) beside the slew of each side (slew_rise_vus, slew_fall_vus) and
+the output common-mode excursion in the kick (cm_kick_mv).
 
 Gain
 ----
@@ -182,7 +185,7 @@ switches. The sizes follow from the budgets above.
 part                   size                                                from
 =====================  ==================================================  ==============================================
 tail                   pmos w=60u l=2u, 10 p-units in 3 um fingers, 53 uA  slew of each side at I_tail1 / 2
-input pair             pmos w=320u l=2u                                    gm1 >= 150 uS at ss_3v0_105c, flicker area
+input pair             pmos w=320u l=2u, wells on avdd                     gm1 >= 150 uS at ss_3v0_105c, flicker area
 vbn sinks              nmos w=80u l=8u per side, about 50 uA               flicker, gain
 CMFB sinks             nmos w=12u l=4u per side on cmc, about 15 uA        CMFB range, small gate load on cmc
 NMOS cascodes          w=32u l=0.5u, 42 uA                                 half the vbnc replica density, sink headroom

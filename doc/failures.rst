@@ -215,7 +215,12 @@ Folding node emptied in the phi2 kick
   its gate at avss and its well on the folding node still let foldp reach
   1.36 V at ss_3v0_m40c, and its leakage took the open-loop gain at
   ff_3v6_105c from 73 to 59 dB (scratch bench of the OTA alone). No clamp was
-  kept, and the rise is left as it stands.
+  kept. The pulse comes from the well capacitance of the pair, which was tied
+  to the tail node and followed the summing node down. With the wells of the
+  pair on avdd the folding node rises from 0.45 V to at most 0.65 V at
+  ss_3v0_m40c and 0.71 V at ss_3v0_105c, the common-mode excursion of the kick
+  falls from 92 to 21 mV at ss_3v0_m40c, and settling, gain, phase margin and
+  noise stay met (int1_step, ota1_dc, ota1_loop and noise, schematic).
 
 Common-mode error from the CMFB reference
   Cr was refreshed to vcm - vbn while the sinks were stacks that vbn did not

@@ -14,13 +14,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 0 {name=M1 l=2u w=320u ng=32 m=1 model
 C {lab_pin.sym} 220 -330 0 0 {name=l5 lab=tail}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 220 -270 0 0 {name=l7 lab=foldp}
-C {lab_pin.sym} 220 -300 0 0 {name=l8 lab=tail}
-T {pair 25 uA each, 640 um2 for 1/f; its gate load shrinks the phi2 kick} 240 -360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -300 0 0 {name=l8 lab=avdd}
+T {pair 25 uA each, 640 um2 for 1/f; its gate load shrinks the phi2 kick. wells on avdd, because a well on the tail discharged through the on side in the kick and emptied its folding node} 240 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -300 0 0 {name=M2 l=2u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 620 -270 0 0 {name=l11 lab=foldn}
-C {lab_pin.sym} 620 -300 0 0 {name=l12 lab=tail}
+C {lab_pin.sym} 620 -300 0 0 {name=l12 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MSA1 l=8u w=80u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=foldp}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=vbn}
