@@ -398,16 +398,39 @@ Full scale is 1 V: a density of +1 is +1 V differential.
 CPU budget
 ----------
 
-The 256-clock transistor run sets the cost of CI. One run was timed at each
-of the two corners that the plan names.
+The 256-clock transistor run sets the cost of CI. Each bench below was timed
+with GNU time around `signoff sim` at one corner on the schematic netlists
+(the crossing corners for the block benches, tt_3v3_27c for the rest) on an
+8-thread machine that was running six to eight other simulations, so the
+figures are upper bounds for a run alone. A run counts once per corner, input
+and mismatch sample that its rows hold.
 
-==============  ============  ===================================================
-run             corner        CPU time
-==============  ============  ===================================================
-mod_dc, +0.7    tt_3v3_27c    17.5 min (the deck run alone, with the first OTA1 sizing)
-mod_dc, 0 V     ss_3v0_m40c   none: every run at this corner stops with a time-step failure, the 0 V run at 15.5 us
-==============  ============  ===================================================
+=================  ====  ================  ==============  =====================================
+bench              runs  CPU min per run   CPU min in all  timed at
+=================  ====  ================  ==============  =====================================
+mod_dc             12    14.4              173             +0.7 FS, tt_3v3_27c 13.9, ss_3v0_m40c 14.4
+startup            7     2.8               19.6            four crossing corners, 2.5 to 2.8
+offset             30    0.63              18.8            tt_3v3_27c, 30 samples in one signoff sim
+cmp_offset         10    1.0               10.0            tt_3v3_27c, 10 samples in one signoff sim
+ota1_dc            4     2.5               10.0            four crossing corners, 2.0 to 2.5
+int1_step          4     1.0               4.0             four crossing corners, 0.9 to 1.0
+cmp_decide         4     1.3               5.2             four crossing corners, 0.8 to 1.3
+clkgen_phases      4     0.75              3.0             four crossing corners, 0.66 to 0.73
+ota1_loop          4     0.6               2.4             tt_3v3_27c
+ota2_loop          4     0.5               2.0             four crossing corners, 0.33 to 0.49
+mod_idd            1     2.1               2.1             tt_3v3_27c
+noise              4     0.1               0.4             tt_3v3_27c at 105 C
+bias_op            4     0.04              0.2             four crossing corners
+fault (int1)       4     1.0               4.0             reruns int1_step at every corner
+total in CI                                about 254
+model_match        20    14.4              288             to come, five inputs at four corners
+=================  ====  ================  ==============  =====================================
 
-17.5 CPU minutes is above the 5 minutes a run for which the CI cost table was
-planned, so the table must be revisited before model_match is built, which
-runs five of these side by side. A whole sign-off run holds 12 of them.
+The sign-off run stays above the 200 CPU minutes that allow CI on two cores
+within 100 minutes, and a 256-clock run costs about three and a half times
+the 4 CPU minutes aimed at. Three attempts at the cost are recorded in
+doc/failures.rst (the ramp clkgen in place of the rhigh delays, the
+breakpoint grid at the default charge tolerance, and looser tolerances under
+the grid), and the figure that .ci/run prints for `make check` is the
+measured total. model_match will not fit beside the present runs until the
+whole-modulator run comes down by about four times.
