@@ -91,6 +91,24 @@ testbench.
      - the timing of one mod_dc run at tt_3v3_27c and ss_3v0_m40c in the CPU
        budget of the design page
      - see the design page
+   * - R7
+     - the whole modulator stopped with "timestep too small, trouble with
+       node avdd" in four of twelve 256-clock mod_dc runs (ss_3v0_m40c at
+       15.5 and 37.5 us, tt_3v3_27c at +0.7 FS at 169.5 us), and one run
+       cost 20 CPU minutes
+     - blocks density_tt, density and CI on two cores
+     - the rhigh delays of clkgen gave way to current-starved ramps; the
+       whole-modulator and block benches share a breakpoint grid that keeps
+       the step short where the ramps cross their inverters and the
+       comparator decides, at the default charge tolerance and reltol=1e-3;
+       the first buffers after the StrongARM are skewed so that a
+       near-balanced decision does not stall the run
+     - mod_dc at every corner and input, two more inputs at ss_3v0_m40c
+       (-0.35 and +0.35 FS), the crossing runs, and the CPU table of the
+       design page
+     - every mod_dc run of the sign-off run completes; a run costs 13.9
+       CPU minutes at tt_3v3_27c and 14.4 at ss_3v0_m40c (+0.7 FS, timed on
+       a loaded machine) against 4, so the cost part stays open
    * - R8
      - ota1_loop broke the loop with an injected source and scaled the result by a
        calibration against Cf1, so an error in the calibration or a common-mode
@@ -121,7 +139,9 @@ testbench.
        OTA's common mode per phase and bias_op prints vbcm - vbn
      - startup at every corner, cm_startup_mismatch with three fixed-seed
        samples at tt_3v3_27c
-     - see the results table of the README
+     - 21.3 mV at ff_3v6_m40c (int1 at the end of phi2; int2 within 8 mV),
+       11.1 to 16.7 mV at the four crossing corners, and 16.7 to 18.9 mV in
+       three fixed-seed mismatch samples at ff_3v6_m40c (startup, schematic)
    * - R10
      - the phi2 noise term was read at the OTA output and referred through
        Cs1/Cf1, which counts the input capacitance of the pair as signal gain
@@ -140,15 +160,17 @@ testbench.
        the rails
      - loses margin
      - the loads carry 0.8 of the tail, so both outputs slew at half the tail
-       or more; int1_step prints slew per side, the common-mode excursion and
+       or more, and the wells of the input pair sit on avdd, so the tail node
+       carries no well capacitance into the kick; int1_step prints slew per side, the common-mode excursion and
        the folding-node voltages; ota1_dc walks +-0.7 V per side, and the row
        int1_side_swing holds each output of the modulator run to that range
      - int1_step at every corner, mod_dc
-     - slew 10.6 to 18.6 V/us and a common-mode excursion of 85 to 98 mV at
-       every corner; at ss_3v0_m40c a pulse from the tail node still lifts
-       the folding node to 1.77 V for about 22 ns (1.88 V for 65 ns before),
-       so a folding node is not yet shown to stay put; a pmos clamp was
-       tried and dropped because it cost 14 dB of gain at ff and 105 C
+     - with the loads alone a pulse from the tail node still lifted the
+       folding node to 1.77 V at ss_3v0_m40c; with the wells of the pair on
+       avdd the folding nodes reach at most 0.65 to 0.71 V (from 0.45 to
+       0.55 V) at the four corners, slew is 13.4 to 17.4 V/us per side and
+       the common-mode excursion of the kick 20 to 54 mV (int1_step,
+       schematic)
    * - C1
      - (review of the ramp clock generator) clkgen_phases read its current
        from the supply that also fed the bias block, 42 uA at tt_3v3_27c
