@@ -392,103 +392,4 @@ C {lab_pin.sym} 400 1430 0 0 {name=l258 lab=x1n}
 C {sg13g2_pr/cap_cmim.sym} 500 1400 0 0 {name=C80 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1370 0 0 {name=l259 lab=sumn}
 C {lab_pin.sym} 500 1430 0 0 {name=l260 lab=x1n}
-C {sg13g2_pr/cap_cpara.sym} 1000 1200 0 0 {name=C81 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 0 {name=l261 lab=sump}
-C {lab_pin.sym} 1000 1230 0 0 {name=l262 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1200 0 0 {name=C82 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 0 {name=l263 lab=sumn}
-C {lab_pin.sym} 1120 1230 0 0 {name=l264 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1240 1200 0 0 {name=C83 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1240 1170 0 0 {name=l265 lab=topp}
-C {lab_pin.sym} 1240 1230 0 0 {name=l266 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1200 0 0 {name=C84 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1360 1170 0 0 {name=l267 lab=topn}
-C {lab_pin.sym} 1360 1230 0 0 {name=l268 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1480 1200 0 0 {name=C85 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 0 {name=l269 lab=botp}
-C {lab_pin.sym} 1480 1230 0 0 {name=l270 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=C86 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l271 lab=botn}
-C {lab_pin.sym} 1600 1230 0 0 {name=l272 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1720 1200 0 0 {name=C87 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1720 1170 0 0 {name=l273 lab=x1p}
-C {lab_pin.sym} 1720 1230 0 0 {name=l274 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1840 1200 0 0 {name=C88 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1840 1170 0 0 {name=l275 lab=x1n}
-C {lab_pin.sym} 1840 1230 0 0 {name=l276 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1960 1200 0 0 {name=C89 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1960 1170 0 0 {name=l277 lab=inp}
-C {lab_pin.sym} 1960 1230 0 0 {name=l278 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1200 0 0 {name=C90 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2080 1170 0 0 {name=l279 lab=inn}
-C {lab_pin.sym} 2080 1230 0 0 {name=l280 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2200 1200 0 0 {name=C91 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 1170 0 0 {name=l281 lab=refp}
-C {lab_pin.sym} 2200 1230 0 0 {name=l282 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2320 1200 0 0 {name=C92 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2320 1170 0 0 {name=l283 lab=refn}
-C {lab_pin.sym} 2320 1230 0 0 {name=l284 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1400 0 0 {name=C93 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 1370 0 0 {name=l285 lab=vcm}
-C {lab_pin.sym} 1000 1430 0 0 {name=l286 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1400 0 0 {name=C94 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1120 1370 0 0 {name=l287 lab=vcmi}
-C {lab_pin.sym} 1120 1430 0 0 {name=l288 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1240 1400 0 0 {name=C95 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1240 1370 0 0 {name=l289 lab=vbp}
-C {lab_pin.sym} 1240 1430 0 0 {name=l290 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1400 0 0 {name=C96 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1360 1370 0 0 {name=l291 lab=vbpc}
-C {lab_pin.sym} 1360 1430 0 0 {name=l292 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1480 1400 0 0 {name=C97 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1480 1370 0 0 {name=l293 lab=vbn}
-C {lab_pin.sym} 1480 1430 0 0 {name=l294 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1400 0 0 {name=C98 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 1370 0 0 {name=l295 lab=vbnc}
-C {lab_pin.sym} 1600 1430 0 0 {name=l296 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1720 1400 0 0 {name=C99 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1720 1370 0 0 {name=l297 lab=p1}
-C {lab_pin.sym} 1720 1430 0 0 {name=l298 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1840 1400 0 0 {name=C100 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1840 1370 0 0 {name=l299 lab=p1b}
-C {lab_pin.sym} 1840 1430 0 0 {name=l300 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1960 1400 0 0 {name=C101 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1960 1370 0 0 {name=l301 lab=p1d}
-C {lab_pin.sym} 1960 1430 0 0 {name=l302 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2080 1400 0 0 {name=C102 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2080 1370 0 0 {name=l303 lab=p1db}
-C {lab_pin.sym} 2080 1430 0 0 {name=l304 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2200 1400 0 0 {name=C103 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2200 1370 0 0 {name=l305 lab=p2}
-C {lab_pin.sym} 2200 1430 0 0 {name=l306 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2320 1400 0 0 {name=C104 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2320 1370 0 0 {name=l307 lab=p2b}
-C {lab_pin.sym} 2320 1430 0 0 {name=l308 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1000 1600 0 0 {name=C105 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1000 1570 0 0 {name=l309 lab=p2d}
-C {lab_pin.sym} 1000 1630 0 0 {name=l310 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1600 0 0 {name=C106 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1120 1570 0 0 {name=l311 lab=p2db}
-C {lab_pin.sym} 1120 1630 0 0 {name=l312 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1240 1600 0 0 {name=C107 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1240 1570 0 0 {name=l313 lab=fbp}
-C {lab_pin.sym} 1240 1630 0 0 {name=l314 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1360 1600 0 0 {name=C108 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1360 1570 0 0 {name=l315 lab=fbpb}
-C {lab_pin.sym} 1360 1630 0 0 {name=l316 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1480 1600 0 0 {name=C109 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1480 1570 0 0 {name=l317 lab=fbn}
-C {lab_pin.sym} 1480 1630 0 0 {name=l318 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1600 1600 0 0 {name=C110 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1600 1570 0 0 {name=l319 lab=fbnb}
-C {lab_pin.sym} 1600 1630 0 0 {name=l320 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1720 1600 0 0 {name=C111 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1720 1570 0 0 {name=l321 lab=rsti}
-C {lab_pin.sym} 1720 1630 0 0 {name=l322 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1840 1600 0 0 {name=C112 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1840 1570 0 0 {name=l323 lab=rstib}
-C {lab_pin.sym} 1840 1630 0 0 {name=l324 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1960 1600 0 0 {name=C113 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1960 1570 0 0 {name=l325 lab=vbcm}
-C {lab_pin.sym} 1960 1630 0 0 {name=l326 lab=avss}
 T {wire loads, clock and bias lines run the length of the block} 1000 1100 0 0 0.2 0.2 {}

@@ -80,15 +80,6 @@ C {lab_pin.sym} 820 740 0 0 {name=l53 lab=p1b}
 C {lab_pin.sym} 980 700 0 0 {name=l54 lab=cmc}
 C {lab_pin.sym} 980 720 0 0 {name=l55 lab=avdd}
 C {lab_pin.sym} 980 740 0 0 {name=l56 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l57 lab=cmc}
-C {lab_pin.sym} 1200 30 0 0 {name=l58 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1350 0 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1350 -30 0 0 {name=l59 lab=crbp}
-C {lab_pin.sym} 1350 30 0 0 {name=l60 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 0 {name=l61 lab=crbn}
-C {lab_pin.sym} 1500 30 0 0 {name=l62 lab=avss}
 T {wire loads} 1200 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=avss}

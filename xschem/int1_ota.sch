@@ -77,21 +77,6 @@ C {lab_pin.sym} 1380 -600 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 1420 -570 0 0 {name=l51 lab=loadn}
 C {lab_pin.sym} 1420 -600 0 0 {name=l52 lab=avdd}
 T {wire loads} 1800 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l53 lab=tail}
-C {lab_pin.sym} 1800 30 0 0 {name=l54 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1950 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1950 -30 0 0 {name=l55 lab=foldp}
-C {lab_pin.sym} 1950 30 0 0 {name=l56 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l57 lab=foldn}
-C {lab_pin.sym} 2100 30 0 0 {name=l58 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2250 0 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2250 -30 0 0 {name=l59 lab=loadp}
-C {lab_pin.sym} 2250 30 0 0 {name=l60 lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 0 {name=l61 lab=loadn}
-C {lab_pin.sym} 2400 30 0 0 {name=l62 lab=avss}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=avss}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=inp}
