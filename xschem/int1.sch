@@ -392,4 +392,3 @@ C {lab_pin.sym} 400 1430 0 0 {name=l258 lab=x1n}
 C {sg13g2_pr/cap_cmim.sym} 500 1400 0 0 {name=C80 model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1370 0 0 {name=l259 lab=sumn}
 C {lab_pin.sym} 500 1430 0 0 {name=l260 lab=x1n}
-T {wire loads, clock and bias lines run the length of the block} 1000 1100 0 0 0.2 0.2 {}

@@ -80,7 +80,6 @@ C {lab_pin.sym} 820 740 0 0 {name=l53 lab=p1b}
 C {lab_pin.sym} 980 700 0 0 {name=l54 lab=cmc}
 C {lab_pin.sym} 980 720 0 0 {name=l55 lab=avdd}
 C {lab_pin.sym} 980 740 0 0 {name=l56 lab=avss}
-T {wire loads} 1200 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=avss}
 C {iopin.sym} -400 -240 0 0 {name=p3 lab=outp}

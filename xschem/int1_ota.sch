@@ -76,7 +76,6 @@ C {lab_pin.sym} 1420 -630 0 0 {name=l49 lab=avdd}
 C {lab_pin.sym} 1380 -600 0 0 {name=l50 lab=vbp}
 C {lab_pin.sym} 1420 -570 0 0 {name=l51 lab=loadn}
 C {lab_pin.sym} 1420 -600 0 0 {name=l52 lab=avdd}
-T {wire loads} 1800 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=avss}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=inp}
