@@ -11,11 +11,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 VIN ?= 0.0
 CORNER ?= tt_3v3_27c
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
 CROSSINGS := ss_3v6_m40c ff_3v0_105c ss_bcs_3v0_105c ff_wcs_3v6_m40c
 CROSSING_BENCHES := clkgen_phases cmp_decide bias_op int1_step ota1_dc ota2_loop startup
 CROSSING_INPUTS := -0.35 0.7
 
-.PHONY: all netlists run test check crossings clean
+.PHONY: all netlists layout layout-png run test check crossings clean
 
 all: netlists
 
@@ -30,13 +33,28 @@ build/netlist/%.spice: xschem/%.sch $(SOURCES) scripts/ports.tcl
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	tclsh scripts/ports.tcl $* $@
 
+# magic exits 0 after a script error, so the target checks for the GDS
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 </dev/null
+	@grep 'bounding box' build/layout/int1.log
+	@test -s $@ || { tail -n 20 build/layout/int1.log; exit 1; }
+
+layout-png: doc/int1_layout.png
+
+doc/int1_layout.png: build/layout/int1.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 run: netlists
 	signoff sim signoff/mahsigma.toml mod_dc --corner $(CORNER) --at vin=$(VIN)
 
 test:
 	tclsh tests/all.tcl
 
-check: netlists test
+check: netlists layout test
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
