@@ -299,6 +299,32 @@ foreach net $all_nets {
 }
 set start_x [expr {1.0 + [llength $all_nets] * $track_pitch + 4.0}]
 
+# every signal track runs between avss shields, so that wiring couples no net to its neighbours
+set channel_guards {}
+
+proc add_tracks {nets y side} {
+    global tracks track_pitch channel_guards
+    set signals {}
+    foreach net $nets {
+        if {$net ne "avss"} {lappend signals $net}
+    }
+    if {[llength $nets] > 0} {
+        lappend tracks [list avss $y $side]
+        set shield_y $y
+        set y [expr {$y + $track_pitch}]
+    }
+    foreach net $signals {
+        lappend tracks [list $net $y $side]
+        lappend channel_guards [list $shield_y $y]
+        set y [expr {$y + $track_pitch}]
+        lappend tracks [list avss $y $side]
+        lappend channel_guards [list $y [expr {$y - $track_pitch}]]
+        set shield_y $y
+        set y [expr {$y + $track_pitch}]
+    }
+    return $y
+}
+
 # rows from the bottom up, each above a channel for the row below and itself
 set tracks {}
 set y 0.0
@@ -308,15 +334,9 @@ foreach row $rows {
     set lower $below
     set upper [row_nets $row down]
     set y [expr {$y + $channel_margin}]
-    foreach net $lower {
-        lappend tracks [list $net $y up]
-        set y [expr {$y + $track_pitch}]
-    }
+    set y [add_tracks $lower $y up]
     if {[llength $lower] > 0 && [llength $upper] > 0} {set y [expr {$y + 0.8}]}
-    foreach net $upper {
-        lappend tracks [list $net $y down]
-        set y [expr {$y + $track_pitch}]
-    }
+    set y [add_tracks $upper $y down]
     set y [expr {$y + $channel_margin}]
 
     set x $start_x
@@ -336,10 +356,7 @@ foreach row $rows {
     set below [row_nets $row up]
 }
 set y [expr {$y + $channel_margin}]
-foreach net $below {
-    lappend tracks [list $net $y up]
-    set y [expr {$y + $track_pitch}]
-}
+set y [add_tracks $below $y up]
 
 # verticals from each pin to the nearest track of its net in its direction
 set track_reach [dict create]
@@ -379,6 +396,20 @@ foreach pin $pins {
     set key "$net,$best"
     if {![dict exists $track_reach $key] || [dict get $track_reach $key] < $x} {
         dict set track_reach $key $x
+    }
+}
+
+# shields reach as far as the tracks beside them
+foreach guard $channel_guards {
+    lassign $guard shield_y neighbour_y
+    dict for {reach_key reach} $track_reach {
+        lassign [split $reach_key ,] reach_net reach_y
+        if {$reach_net ne "avss" && abs($reach_y - $neighbour_y) < 0.01} {
+            set shield_key "avss,$shield_y"
+            if {![dict exists $track_reach $shield_key] || [dict get $track_reach $shield_key] < $reach} {
+                dict set track_reach $shield_key $reach
+            }
+        }
     }
 }
 
