@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives what was seen, its cause and the fix. Figures name the bench
-and corner that gave them. All runs are on the schematic.
+and corner that gave them. All runs are on the schematic, except in the int1 layout section.
 
 bias
 ----
@@ -462,3 +462,51 @@ Port check on folded subcircuit lines
   xschem folds a .subckt line longer than 130 characters onto a continuation
   line, so the port check read only part of the int1 and int2 port lists and
   failed them. The check joins continuation lines first.
+
+int1 layout
+-----------
+
+Figures in this section come from the drawn int1, its DRC in the PDK's
+KLayout deck and its extraction, through signoff/int1.toml.
+
+Unused ports had no wire to label
+  p2d and p2db are ports of int1 with no device inside it, so the layout
+  script found no spine for them and stopped. They are labelled on short
+  Metal4 stubs of their own.
+
+pSD too close to the gate ends (pSD.i, pSD.i1, pSD.j, pSD.j1)
+  With the gate contact at the bottom only, the generator moves the diffusion
+  towards the top side of the guard ring. Between them it leaves 0.22 um of
+  pSD past the PMOS gate ends and too little space to the NMOS gate ends,
+  which gave 175 and 151 errors. The guard ring is now placed 1.2 um from the
+  device core on both sides (set_y_to_guard).
+
+Metal2 verticals 0.195 um wide (M2.a)
+  Pin positions were taken from the centres of the generator's point labels,
+  which lie half a grid step off the 5 nm grid, and the two edges of each
+  0.2 um wire then snapped apart (106 errors). Pins now take the label corner,
+  which is on the grid, and the wire centre is snapped before the half width
+  is added.
+
+Short spines below the Metal4 area (M4.d)
+  A net with one track got a spine no longer than its via, under 0.144 um².
+  Every spine is now at least 1 um long (17 errors).
+
+TopMetal1 at the top-plate via stacks (TV1.d, TM1.a, TM1.b)
+  The TopMetal1 tab of each capacitor unit ended at the centre of its track,
+  so the TopVia1 pad stuck out of it as TopMetal1 narrower than 1.64 um (384
+  errors of each rule). The tab now runs 0.7 um past the track, and the
+  channels keep 2.5 um from the rows on both sides, which also clears the
+  1.64 um TopMetal1 space to the unit below (36 errors).
+
+Extracted integrator step 1 % low
+  With the tracks of each channel in alphabetical order, int1_step read
+  0.4945 V at tt_3v3_27c and 0.4937 V at ff_3v6_m40c on the extracted layout,
+  against 0.4997 V on the schematic and a 0.49 V limit. The same extracted
+  netlist without its wiring capacitors gave 0.4997 V. Removing only the
+  wiring capacitors on the top plates, the bottom plates or the summing nodes
+  gave 0.4960, 0.4985 and 0.4976 V, so the error came from couplings between
+  adjacent tracks of the two sides (botp next to topn, topp next to x1n).
+  Shielding sump and sumn alone with avss tracks gave 0.4939 V. An avss track
+  now runs between every pair of signal tracks in every channel, and the step
+  reads 0.4987 to 0.4991 V at the three corners.
