@@ -503,10 +503,11 @@ Extracted integrator step 1 % low
   With the tracks of each channel in alphabetical order, int1_step read
   0.4945 V at tt_3v3_27c and 0.4937 V at ff_3v6_m40c on the extracted layout,
   against 0.4997 V on the schematic and a 0.49 V limit. The same extracted
-  netlist without its wiring capacitors gave 0.4997 V. Removing only the
-  wiring capacitors on the top plates, the bottom plates or the summing nodes
-  gave 0.4960, 0.4985 and 0.4976 V, so the error came from couplings between
-  adjacent tracks of the two sides (botp next to topn, topp next to x1n).
-  Shielding sump and sumn alone with avss tracks gave 0.4939 V. An avss track
-  now runs between every pair of signal tracks in every channel, and the step
-  reads 0.4987 to 0.4991 V at the three corners.
+  netlist without its wiring capacitors gave 0.4997 V. The couplings across
+  the two sides were uneven (sump to x1n 50 fF against sumn to x1p 8 fF, sump
+  to topn 79 fF against sumn to topp 3 fF). Shielding sump and sumn alone with
+  avss tracks gave 0.4939 V. On that layout, removing only the wiring
+  capacitors on the top plates, the bottom plates or the summing nodes gave
+  0.4960, 0.4985 and 0.4976 V, so couplings of all three groups of nets took
+  part. An avss track now runs between every pair of signal tracks in every
+  channel, and the step reads 0.4987 to 0.4991 V at the three corners.
