@@ -478,7 +478,7 @@ pSD too close to the gate ends (pSD.i, pSD.i1, pSD.j, pSD.j1)
   With the gate contact at the bottom only, the generator moves the diffusion
   towards the top side of the guard ring. Between them it leaves 0.22 um of
   pSD past the PMOS gate ends and too little space to the NMOS gate ends,
-  which gave 175 and 151 errors. The guard ring is now placed 1.2 um from the
+  which gave 175 and 151 errors. The guard ring contacts are now placed 1.2 um from the
   device core on both sides (set_y_to_guard).
 
 Metal2 verticals 0.195 um wide (M2.a)

@@ -47,7 +47,7 @@ so their labels sit on short stubs of their own.
      - 21
      - none
      - 136 x 10
-   * - cascodes
+   * - CMFB sinks and cascodes
      - MSB1/MSB2 (5 fingers each piece) and MC1/MC2 (5 fingers), ABBA each
      - 8
      - none

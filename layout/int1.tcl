@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/int1.tcl
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 
 cellname rename (UNNAMED) int1
@@ -148,6 +148,7 @@ proc row_nets {row direction} {
 }
 
 # devices: name kind finger-width length fingers even-net odd-net gate bulk
+# the generator's w is the width of one finger, where the schematic gives the total
 set switches {
     x3 inp p1d p1db botp
     x4 inn p1d p1db botn
