@@ -1,7 +1,8 @@
 ota1_loop OTA1 differential loop gain by Middlebrook double injection, switches held in phi1, phi2 and reset
 
-* the loop of int1 closes inside the cell, so the probe sits in a copy of int1 built from its own sub-cells
-* (xcopy below). The copy is checked against the cell itself (xdut): their closed-loop responses must agree.
+* the loop of int1 closes inside the cell, so the probe sits in a copy of the simulated int1 whose
+* OTA outputs are split from x1 (int1_probe, written from the netlist by scripts/ota1_loop.tcl, for
+* the schematic and the extracted layout alike). The copy is checked against the cell itself (xdut).
 
 vsupply supply 0 {vdd}
 rsupply supply avdd 1
@@ -66,87 +67,12 @@ xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db
 + fbp fbpb fbn fbnb x1p x1n int1
 
 * the copy, with the probe between the OTA outputs and x1
-xota sumnc sumpc vbp vbpc vbn vbnc otap otan cmcc avdd avss int1_ota
+xcopy avdd avss inpc innc refpc refnc vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
++ fbp fbpb fbn fbnb x1pc x1nc otap otan int1_probe
 vprobe_p otap x1pc dc 0 ac 0
 vprobe_n otan x1nc dc 0 ac 0
 iprobe_p 0 x1pc dc 0 ac 0
 iprobe_n 0 x1nc dc 0 ac 0
-xcmfb x1pc x1nc vcm vbcm p1 p1b p2 p2b cmcc avdd avss int1_cmfb
-xs3 inpc p1d p1db botpc avdd avss int1_tg
-xs4 innc p1d p1db botnc avdd avss int1_tg
-xs5 refpc fbp fbpb botpc avdd avss int1_tg
-xs6 refnc fbn fbnb botpc avdd avss int1_tg
-xs7 refnc fbp fbpb botnc avdd avss int1_tg
-xs8 refpc fbn fbnb botnc avdd avss int1_tg
-xs9 vcmi p1 p1b toppc avdd avss int1_tg
-xs10 vcmi p1 p1b topnc avdd avss int1_tg
-xs11 toppc p2 p2b sumpc avdd avss int1_tg
-xs12 topnc p2 p2b sumnc avdd avss int1_tg
-xs13 sumpc rsti rstib vcmi avdd avss int1_tgs
-xs14 sumnc rsti rstib vcmi avdd avss int1_tgs
-xs15 x1pc rsti rstib x1nc avdd avss int1_tgs
-xcs1p toppc botpc cs1_array
-xcs1n topnc botnc cs1_array
-xcf1p sumpc x1pc cf1_array
-xcf1n sumnc x1nc cf1_array
-xw_sump sumpc avss cparasitic c=10f
-xw_sumn sumnc avss cparasitic c=10f
-xw_topp toppc avss cparasitic c=10f
-xw_topn topnc avss cparasitic c=10f
-xw_botp botpc avss cparasitic c=15f
-xw_botn botnc avss cparasitic c=15f
-xw_x1p x1pc avss cparasitic c=20f
-xw_x1n x1nc avss cparasitic c=20f
-xw_inp inpc avss cparasitic c=10f
-xw_inn innc avss cparasitic c=10f
-xw_refp refpc avss cparasitic c=20f
-xw_refn refnc avss cparasitic c=20f
-
-.subckt cs1_array top bot
-xcs1 top bot cap_cmim w=9.95u l=9.95u
-xcs2 top bot cap_cmim w=9.95u l=9.95u
-xcs3 top bot cap_cmim w=9.95u l=9.95u
-xcs4 top bot cap_cmim w=9.95u l=9.95u
-xcs5 top bot cap_cmim w=9.95u l=9.95u
-xcs6 top bot cap_cmim w=9.95u l=9.95u
-xcs7 top bot cap_cmim w=9.95u l=9.95u
-xcs8 top bot cap_cmim w=9.95u l=9.95u
-.ends cs1_array
-
-.subckt cf1_array top bot
-xcf1 top bot cap_cmim w=9.95u l=9.95u
-xcf2 top bot cap_cmim w=9.95u l=9.95u
-xcf3 top bot cap_cmim w=9.95u l=9.95u
-xcf4 top bot cap_cmim w=9.95u l=9.95u
-xcf5 top bot cap_cmim w=9.95u l=9.95u
-xcf6 top bot cap_cmim w=9.95u l=9.95u
-xcf7 top bot cap_cmim w=9.95u l=9.95u
-xcf8 top bot cap_cmim w=9.95u l=9.95u
-xcf9 top bot cap_cmim w=9.95u l=9.95u
-xcf10 top bot cap_cmim w=9.95u l=9.95u
-xcf11 top bot cap_cmim w=9.95u l=9.95u
-xcf12 top bot cap_cmim w=9.95u l=9.95u
-xcf13 top bot cap_cmim w=9.95u l=9.95u
-xcf14 top bot cap_cmim w=9.95u l=9.95u
-xcf15 top bot cap_cmim w=9.95u l=9.95u
-xcf16 top bot cap_cmim w=9.95u l=9.95u
-xcf17 top bot cap_cmim w=9.95u l=9.95u
-xcf18 top bot cap_cmim w=9.95u l=9.95u
-xcf19 top bot cap_cmim w=9.95u l=9.95u
-xcf20 top bot cap_cmim w=9.95u l=9.95u
-xcf21 top bot cap_cmim w=9.95u l=9.95u
-xcf22 top bot cap_cmim w=9.95u l=9.95u
-xcf23 top bot cap_cmim w=9.95u l=9.95u
-xcf24 top bot cap_cmim w=9.95u l=9.95u
-xcf25 top bot cap_cmim w=9.95u l=9.95u
-xcf26 top bot cap_cmim w=9.95u l=9.95u
-xcf27 top bot cap_cmim w=9.95u l=9.95u
-xcf28 top bot cap_cmim w=9.95u l=9.95u
-xcf29 top bot cap_cmim w=9.95u l=9.95u
-xcf30 top bot cap_cmim w=9.95u l=9.95u
-xcf31 top bot cap_cmim w=9.95u l=9.95u
-xcf32 top bot cap_cmim w=9.95u l=9.95u
-.ends cf1_array
 
 * next stage and its wiring for each
 xload avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
@@ -168,11 +94,11 @@ lservo_sumn servo_sumn xdut.sumn 1e12
 bservo_cmc servo_cmc 0 v = v(vbcm) + 0.3 * tanh(30 * (0.5 * (v(x1p) + v(x1n)) - v(vcm)))
 lservo_cmc servo_cmc xdut.cmc 1e12
 bservo_sumpc servo_sumpc 0 v = v(vcmi) + 0.3 * tanh(30 * (v(x1pc) - v(x1nc)))
-lservo_sumpc servo_sumpc sumpc 1e12
+lservo_sumpc servo_sumpc xcopy.sump 1e12
 bservo_sumnc servo_sumnc 0 v = v(vcmi) - 0.3 * tanh(30 * (v(x1pc) - v(x1nc)))
-lservo_sumnc servo_sumnc sumnc 1e12
+lservo_sumnc servo_sumnc xcopy.sumn 1e12
 bservo_cmcc servo_cmcc 0 v = v(vbcm) + 0.3 * tanh(30 * (0.5 * (v(x1pc) + v(x1nc)) - v(vcm)))
-lservo_cmcc servo_cmcc cmcc 1e12
+lservo_cmcc servo_cmcc xcopy.cmc 1e12
 bservo_inn2 servo_inn2 0 v = v(vcmi) + 0.3 * tanh(30 * (v(x2p) - v(x2n)))
 lservo_inn2 servo_inn2 xload.inn 1e12
 bservo_inp2 servo_inp2 0 v = v(vcmi) - 0.3 * tanh(30 * (v(x2p) - v(x2n)))

@@ -222,21 +222,22 @@ set loads_p {
 }
 
 # input pair in two ABBA rows, common centroid, with shorted dummies at the row ends; M1 takes sump, M2 sumn
+# wells on avdd, dummies tied off to avdd
 set pair_lower {
-    {pair_dummy_0 p 10 2 2 tail tail tail tail}
-    {m1_a p 10 2 8 tail foldp sump tail}
-    {m2_a p 10 2 8 tail foldn sumn tail}
-    {m2_b p 10 2 8 tail foldn sumn tail}
-    {m1_b p 10 2 8 tail foldp sump tail}
-    {pair_dummy_1 p 10 2 2 tail tail tail tail}
+    {pair_dummy_0 p 10 2 2 avdd avdd avdd avdd}
+    {m1_a p 10 2 8 tail foldp sump avdd}
+    {m2_a p 10 2 8 tail foldn sumn avdd}
+    {m2_b p 10 2 8 tail foldn sumn avdd}
+    {m1_b p 10 2 8 tail foldp sump avdd}
+    {pair_dummy_1 p 10 2 2 avdd avdd avdd avdd}
 }
 set pair_upper {
-    {pair_dummy_2 p 10 2 2 tail tail tail tail}
-    {m2_c p 10 2 8 tail foldn sumn tail}
-    {m1_c p 10 2 8 tail foldp sump tail}
-    {m1_d p 10 2 8 tail foldp sump tail}
-    {m2_d p 10 2 8 tail foldn sumn tail}
-    {pair_dummy_3 p 10 2 2 tail tail tail tail}
+    {pair_dummy_2 p 10 2 2 avdd avdd avdd avdd}
+    {m2_c p 10 2 8 tail foldn sumn avdd}
+    {m1_c p 10 2 8 tail foldp sump avdd}
+    {m1_d p 10 2 8 tail foldp sump avdd}
+    {m2_d p 10 2 8 tail foldn sumn avdd}
+    {pair_dummy_3 p 10 2 2 avdd avdd avdd avdd}
 }
 
 # capacitor array: Cs1 (a, b) checkerboard in the middle, Cf1 (c, d) around it, a ring of dummies
