@@ -24,8 +24,8 @@ track runs between two avss tracks, which keeps the coupling between the two
 sides of the integrator out of its gain.
 
 Every transistor piece has its own guard ring. The NMOS rings tie the
-substrate to avss, the PMOS rings tie each n-well to avdd, and the input pair
-wells are tied to the tail node as in the schematic. The ports are labelled
+substrate to avss, and the PMOS rings tie each n-well to avdd, the input pair
+included, as in the schematic. The ports are labelled
 on their Metal4 spines in the top cell. p2d and p2db have no device in int1,
 so their labels sit on short stubs of their own.
 
@@ -65,7 +65,7 @@ so their labels sit on short stubs of their own.
    * - input pair
      - M1/M2 in two rows of 8-finger pieces, ABBA over BAAB
      - 8
-     - 4 pieces of 2 fingers, all terminals on the tail node
+     - 4 pieces of 2 fingers, all terminals on avdd
      - 111 x 46
    * - CMFB capacitors
      - C3, C4, C1, C2, C9, C8 of int1_cmfb in one row
@@ -112,7 +112,7 @@ a half turn, so Cs1 and Cf1 of both sides share one centroid.
      - avss
      - 42
 
-The drawn block measures 389.1 um x 552.3 um (0.215 mm²).
+The drawn block measures 389.1 um x 555.5 um (0.216 mm²).
 
 Verification
 ------------
@@ -132,9 +132,9 @@ run is build/signoff/int1/report.json.
      - 141 devices and 29 ports match, after parallel devices are merged and
        shorted dummies are dropped
    * - extraction
-     - 5675 fF of wiring capacitance (int1.wiring_fF), no resistance
+     - 5829 fF of wiring capacitance (int1.wiring_fF), no resistance
    * - area
-     - 214,885 um² (int1.area_um2)
+     - 216,130 um² (int1.area_um2)
    * - fault int1_cs1_block_short
      - caught by LVS (Cs1 of each side reads 594 um² of MIM against 792 um²)
 
@@ -153,11 +153,11 @@ clock at u - v = 2 V must step the differential output by a1 x 2 V = 0.5 V.
    * - Corner
      - step_v (V)
    * - tt_3v3_27c
-     - 0.49888
+     - 0.49892
    * - ss_3v0_105c
-     - 0.49910
+     - 0.49913
    * - ff_3v6_m40c
-     - 0.49873
+     - 0.49877
 
 The limits are 0.49 V and 0.51 V. The schematic gives 0.49966 V at
 tt_3v3_27c in the same testbench (``signoff sim signoff/int1.toml
@@ -169,6 +169,7 @@ path. The eight reset clocks let them settle, and the output common mode
 still reads 1.59 V at the measured clock at tt_3v3_27c, against 1.52 V on the
 schematic. Mismatch is not simulated on the layout.
 
-Not checked here: antenna rules, metal density, wire resistance, and the
-whole-modulator benches on the extracted int1, which run from the models
-configuration once it names this layout.
+Not checked here: antenna rules, metal density and wire resistance. The
+models configuration names this layout, so every modulator bench that holds
+int1 simulates the extracted netlist, and the results table of the README
+says which figures come from it.
