@@ -22,7 +22,13 @@ CROSSING_INPUTS := -0.35 0.7
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/int1_schematic.spice
+
+# the noise row is taken on the schematic of int1, which the models configuration
+# hides behind the drawn int1, so the noise bench instantiates it under its own name
+build/netlist/int1_schematic.spice: build/netlist/int1.spice
+	sed 's/^\.subckt int1 /.subckt int1_schematic /' $< > $@
+	grep -q '^\.subckt int1_schematic ' $@
 
 # xschem exits 0 even when it writes nothing, so the port check reads the result
 build/netlist/%.spice: xschem/%.sch $(SOURCES) scripts/ports.tcl

@@ -52,8 +52,10 @@ rrsti rsti_drive rsti 1k
 vrstib rstib_drive 0 {vdd*(1-inreset)}
 rrstib rstib_drive rstib 1k
 
+* the noise row is an estimate on the schematic, and its checks name devices of the schematic
+.include build/netlist/int1_schematic.spice
 xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
-+ fbp fbpb fbn fbnb x1p x1n int1
++ fbp fbpb fbn fbnb x1p x1n int1_schematic
 
 * next stage and its wiring
 xload avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib

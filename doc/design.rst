@@ -101,6 +101,13 @@ higher there. phi1 therefore binds the phase margin and the non-dominant pole
 must sit at 300 Mrad/s or more. The benches int1_step and ota1_loop measure
 these.
 
+The loop of OTA1 closes inside int1, so ota1_loop probes a copy of the
+simulated int1 in which scripts/ota1_loop.tcl moves the drains of the output
+cascodes (the outputs of int1_ota on the schematic) from x1p and x1n to
+ports of their own. The probe then measures the schematic or the extracted
+layout, whichever the configuration simulates, and the closed-loop response
+of the copy must agree with that of the cell within 1 % up to 1 GHz.
+
 The wells of the input pair are tied to avdd, not to the tail. With the wells
 on the tail, the summing node fell by about 0.44 V at the start of the kick,
 the tail node and its well capacitance followed it, and the on side of the

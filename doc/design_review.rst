@@ -115,7 +115,8 @@ testbench.
        loop left open would move pm_deg unseen
      - measurement unproven
      - ota1_loop takes the loop gain by Middlebrook's double injection on the
-       differential loop, between the OTA1 outputs and x1, with the
+       differential loop, between the OTA1 outputs and x1 in a copy of the
+       simulated int1 whose OTA outputs are split from x1, with the
        common-mode loop closed through the CMFB capacitors; ota2_loop uses
        Tian's method with both probes at the OTA2 outputs; each holds phi1,
        phi2 and reset and prints the lowest margin
