@@ -555,3 +555,16 @@ Extracted integrator step 1 % low
   0.4960, 0.4985 and 0.4976 V, so couplings of all three groups of nets took
   part. An avss track now runs between every pair of signal tracks in every
   channel, and the step reads 0.4987 to 0.4991 V at the three corners.
+
+Planted fault after int1 was drawn
+  The fault dac_gate_pmos_off ties the complement enable of one DAC gate of
+  int1 to avdd in the schematic, and int1_step caught it at the ss corners
+  (439 ns at ss_3v0_m40c against 250 ns). Once the models configuration
+  named the int1 layout, every modulator bench simulated the extracted
+  netlist, which the schematic patch does not reach, so int1_settling can no
+  longer see it. The same slip planted in layout/int1.tcl breaks LVS, and the
+  extracted netlist then loses the schematic's net names, so int1_step fails
+  on a missing probe rather than on settling. The fault stays as a listed
+  miss in signoff/pending, with the LVS result of the patched schematic, and a
+  circuit slip in a block that is not drawn (cmp_inputs_swapped, caught by
+  cmp_decide) stands beside it.
