@@ -44,7 +44,7 @@ xwire_x1n x1n avss cparasitic c=20f
 
 .control
 set num_threads=1
-save v(x1p) v(x1n) v(p2) v(avdd) v(xdut.x1.foldp) v(xdut.x1.foldn)
+save v(x1p) v(x1n) v(p2) v(avdd) v(xdut.x1.foldp) v(xdut.x1.foldn) v(xdut.x1.tail)
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
 tran 0.5n 9.6u 0 2n uic
 
@@ -111,13 +111,18 @@ meas tran fold_p max v(xdut.x1.foldp) from=t_p2_rise to=t_final
 meas tran fold_n max v(xdut.x1.foldn) from=t_p2_rise to=t_final
 let fold_max = max(fold_p, fold_n)
 
+* headroom of the OTA1 tail through reset and the kick
+let tail_vsd = v(avdd) - v(xdut.x1.tail)
+let tail_min = -9
+meas tran tail_min min tail_vsd from=5u to=t_final
+
 * a step far from 0.5 V means the phase or the integrator is wrong
 let bad = 0
 if abs(step - 0.5) > 0.05
   echo "int1_step: the phi2 step was $&step V, not 0.5 V"
   let bad = bad + 1
 end
-if (p_low < 0) or (n_high < 0) or (t_p_low < 0) or (t_n_high < 0) or (t_p30 < 0) or (t_p70 <= t_p30) or (t_n30 < 0) or (t_n70 <= t_n30) or (fold_max < 0) or (fold_start < 0)
+if (p_low < 0) or (n_high < 0) or (t_p_low < 0) or (t_n_high < 0) or (t_p30 < 0) or (t_p70 <= t_p30) or (t_n30 < 0) or (t_n70 <= t_n30) or (fold_max < 0) or (fold_start < 0) or (tail_min < 0)
   echo "int1_step: a slew or folding-node measurement failed"
   let bad = bad + 1
 end
@@ -130,6 +135,7 @@ if bad = 0
   echo "cm_kick_mv = $&cm_kick"
   echo "fold_start_v = $&fold_start"
   echo "fold_max_v = $&fold_max"
+  echo "ota1_tail_vsd_min_v = $&tail_min"
 end
 .endc
 

@@ -36,12 +36,12 @@ xload dout avss cap_cmim w=5.77u l=5.77u
 
 .control
 set num_threads=1
-save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(avdd) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.x1.tail)
+save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(avdd) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 tran 20n 30.5u uic
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(avdd) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.x1.tail)
+wrdata startup.txt v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(avdd) v(xdut.xint1.sump) v(xdut.xint1.sumn)
 .endc
 
 .end

@@ -151,6 +151,10 @@ transmission gates              1.0 to 2.0 V            Ron Cs1 <= 5 ns at mid-r
 
 Reset ties each OTA's summing nodes to vcmi, not to the output common mode, so
 the PMOS tail keeps its headroom while rst is high.
+int1_step prints the lowest source-drain voltage of the OTA1 tail through
+reset and the phi2 kick (ota1_tail_vsd_min_v). With the wells of the pair on
+avdd it reads 0.66 V at ss_3v0_m40c on the extracted int1, and startup prints
+the input common mode of OTA1 over the ten clocks after rst falls.
 
 Bias distribution
 -----------------

@@ -568,3 +568,16 @@ Planted fault after int1 was drawn
   miss in signoff/pending, with the LVS result of the patched schematic, and a
   circuit slip in a block that is not drawn (cmp_inputs_swapped, caught by
   cmp_decide) stands beside it.
+
+Coupling between the spines of int1
+  The first extraction of int1 had its Metal4 spines side by side at 0.8 um
+  pitch over the whole height of the block, so neighbouring nets coupled by up
+  to 75 fF: the Cs1 bottom plate botp into the CMFB node cmc (25 fF), x1n into
+  botn (41 fF) and sump into topn (45 fF), each on one side only. The bottom
+  plate swings by up to 1 V every clock, so it kicked the CMFB node, and the
+  output common mode of int1 sat 70 mV high in int1_alone (1.59 V against
+  1.52 V on the schematic) and 57.6 mV off at the end of phi2 in startup at
+  ff_3v6_m40c, against 50 mV. The spines now alternate with avss shield
+  spines tied to every avss track under them. The largest coupling between
+  two signal nets is then 30 fF, between the two plates of Cf1 on each side,
+  the same on both sides, and int1_alone reads 1.509 V.

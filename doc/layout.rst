@@ -20,8 +20,9 @@ edge that joins its tracks. Sources and drains leave their devices upwards on
 Metal2 to the channel above, while gates and guard rings leave downwards to
 the channel below. Capacitor units reach the channel below them on Metal5
 (bottom plate) and TopMetal1 (top plate), through stacked vias. Every signal
-track runs between two avss tracks, which keeps the coupling between the two
-sides of the integrator out of its gain.
+track runs between two avss tracks, and every spine between two avss shield
+spines, which keeps the coupling between nets, and between the two sides of
+the integrator, out of its gain and its common mode.
 
 Every transistor piece has its own guard ring. The NMOS rings tie the
 substrate to avss, and the PMOS rings tie each n-well to avdd, the input pair
@@ -112,7 +113,7 @@ a half turn, so Cs1 and Cf1 of both sides share one centroid.
      - avss
      - 42
 
-The drawn block measures 389.1 um x 555.5 um (0.216 mm²).
+The drawn block measures 425.1 um x 555.5 um (0.236 mm²).
 
 Verification
 ------------
@@ -132,9 +133,9 @@ run is build/signoff/int1/report.json.
      - 141 devices and 29 ports match, after parallel devices are merged and
        shorted dummies are dropped
    * - extraction
-     - 5829 fF of wiring capacitance (int1.wiring_fF), no resistance
+     - 6930 fF of wiring capacitance (int1.wiring_fF), no resistance
    * - area
-     - 216,130 um² (int1.area_um2)
+     - 236,128 um² (int1.area_um2)
    * - fault int1_cs1_block_short
      - caught by LVS (Cs1 of each side reads 594 um² of MIM against 792 um²)
 
@@ -153,11 +154,11 @@ clock at u - v = 2 V must step the differential output by a1 x 2 V = 0.5 V.
    * - Corner
      - step_v (V)
    * - tt_3v3_27c
-     - 0.49892
+     - 0.49964
    * - ss_3v0_105c
-     - 0.49913
+     - 0.49971
    * - ff_3v6_m40c
-     - 0.49877
+     - 0.49964
 
 The limits are 0.49 V and 0.51 V. The schematic gives 0.49966 V at
 tt_3v3_27c in the same testbench (``signoff sim signoff/int1.toml
@@ -166,7 +167,7 @@ int1_alone --corner tt_3v3_27c --schematic``).
 The operating point of the testbench is found by ngspice's transient
 fallback, because the CMFB node cmc and the CMFB capacitor plates have no DC
 path. The eight reset clocks let them settle, and the output common mode
-still reads 1.59 V at the measured clock at tt_3v3_27c, against 1.52 V on the
+reads 1.509 V at the measured clock at tt_3v3_27c, against 1.515 V on the
 schematic. Mismatch is not simulated on the layout.
 
 Not checked here: antenna rules, metal density and wire resistance. The

@@ -297,13 +297,17 @@ foreach row $rows {
         if {[lsearch -exact $all_nets $net] < 0} {lappend all_nets $net}
     }
 }
+# spines alternate with avss shields, because long neighbouring spines coupled up to 75 fF
+# between nets, the Cs1 bottom plate into the CMFB node among them
 set spine_x [dict create]
+set shield_xs {}
 set index 0
 foreach net $all_nets {
-    dict set spine_x $net [expr {1.0 + $index * $track_pitch}]
+    dict set spine_x $net [expr {1.0 + 2 * $index * $track_pitch}]
+    lappend shield_xs [expr {1.0 + (2 * $index + 1) * $track_pitch}]
     incr index
 }
-set start_x [expr {1.0 + [llength $all_nets] * $track_pitch + 4.0}]
+set start_x [expr {1.0 + 2 * [llength $all_nets] * $track_pitch + 4.0}]
 
 # every signal track runs between avss shields, so that wiring couples no net to its neighbours
 set channel_guards {}
@@ -443,6 +447,28 @@ dict for {net span} $spine_span {
     }
     rect metal4 [expr {$x - $spine_width / 2.0}] [expr {$low - 0.15}] \
                 [expr {$x + $spine_width / 2.0}] [expr {$high + 0.15}]
+}
+
+# shield spines over the whole height, tied to every avss track that passes under them
+set spine_low Inf
+set spine_high -Inf
+dict for {net span} $spine_span {
+    lassign $span low high
+    set spine_low [expr {min($spine_low, $low - 0.65)}]
+    set spine_high [expr {max($spine_high, $high + 0.65)}]
+}
+set avss_x [dict get $spine_x avss]
+foreach x $shield_xs {
+    rect metal4 [expr {$x - $spine_width / 2.0}] $spine_low [expr {$x + $spine_width / 2.0}] $spine_high
+}
+dict for {key reach} $track_reach {
+    lassign [split $key ,] net track_y
+    if {$net ne "avss"} continue
+    foreach x $shield_xs {
+        if {$x > $avss_x && $x < $reach} {
+            square via3 $x $track_y 0.15
+        }
+    }
 }
 
 # port labels on the spines

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] bitstream.tcl]
 
 set from 20e-6
 
-# OTA1 input common mode and tail headroom are watched for 10 clocks after rst falls
+# OTA1 input common mode is watched for 10 clocks after rst falls
 set release 18.7e-6
 set watch 10e-6
 set before_edge 5e-9
@@ -17,7 +17,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
 }
 
 set columns {time v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(avdd)
-    v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint1.x1.tail)}
+    v(xdut.xint1.sump) v(xdut.xint1.sumn)}
 if {[catch {
     set table [bitstream::read_table [file join $env(SIGNOFF_DIR) startup.txt] $columns]
     set times [dict get $table time]
@@ -47,18 +47,15 @@ if {[catch {
     }
     set cm_low Inf
     set cm_high -Inf
-    set tail_low Inf
-    foreach t [dict get $table time] positive [dict get $table v(xdut.xint1.sump)] negative [dict get $table v(xdut.xint1.sumn)] \
-        supply [dict get $table v(avdd)] tail [dict get $table v(xdut.xint1.x1.tail)] {
+    foreach t [dict get $table time] positive [dict get $table v(xdut.xint1.sump)] negative [dict get $table v(xdut.xint1.sumn)] {
         if {$t < $release || $t > $release + $watch} {
             continue
         }
         set cm [expr {($positive + $negative) / 2}]
         set cm_low [expr {min($cm_low, $cm)}]
         set cm_high [expr {max($cm_high, $cm)}]
-        set tail_low [expr {min($tail_low, $supply - $tail)}]
     }
-    if {$tail_low == Inf} {
+    if {$cm_low == Inf} {
         error "no samples in the 10 clocks after reset"
     }
 } message]} {
@@ -74,4 +71,3 @@ foreach ota {int1 int2} {
 }
 puts [format "ota1_input_cm_min_v = %.4f" $cm_low]
 puts [format "ota1_input_cm_max_v = %.4f" $cm_high]
-puts [format "ota1_tail_vsd_min_v = %.4f" $tail_low]
