@@ -12,9 +12,11 @@ vsupply supply 0 pwl(0 0 2.2u {vdd})
 rsupply supply avdd 1
 vground avss 0 0
 
-vinp inp_drive 0 1.5
+* a DC input of 0.26 FS, because at exactly zero every other decision is a tie in x2, where the
+* StrongARM hangs at its metastable point and the transient stalled; the current barely moves with it
+vinp inp_drive 0 1.63
 rinp inp_drive inp 1k
-vinn inn_drive 0 1.5
+vinn inn_drive 0 1.37
 rinn inn_drive inn 1k
 vrefp refp_drive 0 2.0
 rrefp refp_drive refp 1k

@@ -581,3 +581,18 @@ Coupling between the spines of int1
   spines tied to every avss track under them. The largest coupling between
   two signal nets is then 30 fF, between the two plates of Cf1 on each side,
   the same on both sides, and int1_alone reads 1.509 V.
+
+Ties at zero input
+  mod_idd, with int1 extracted and the input at exactly zero, stopped at
+  26.52 us with "timestep too small, trouble with node avdd", 24 ns after a
+  clock rise. A run that saved the comparator nodes showed x2 within 0.03 to
+  0.12 mV of zero at every other decision, and the StrongARM outputs hanging
+  near mid-rail for about 1 ns before they split, where the stop fell. The
+  ideal loop from reset lands exactly on x2 = 0 at 65 of 264 decisions at
+  zero input (scripts/loop.tcl's equations), whatever the number of forced
+  decisions after reset, while the other inputs of the rows land there at
+  most twice. In silicon the sampled noise of int2 (about 0.2 mV at x2)
+  settles such ties; the transient has no noise. mod_idd now runs at a DC
+  input of 0.26 FS, where the ideal loop keeps x2 at least 13.7 mV from zero
+  over its clocks, and the supply current barely depends on the input. The
+  rows that name zero input (mod_dc at 0 FS) keep it.
