@@ -18,7 +18,7 @@ CROSSINGS := ss_3v6_m40c ff_3v0_105c ss_bcs_3v0_105c ff_wcs_3v6_m40c
 CROSSING_BENCHES := clkgen_phases cmp_decide bias_op int1_step ota1_dc ota2_loop startup
 CROSSING_INPUTS := -0.35 0.7
 
-.PHONY: all netlists layout layout-png run test check crossings clean
+.PHONY: all netlists layout extracted layout-png run test check crossings clean
 
 all: netlists
 
@@ -49,6 +49,13 @@ build/layout/int1.gds: layout/int1.tcl
 	@grep 'bounding box' build/layout/int1.log
 	@test -s $@ || { tail -n 20 build/layout/int1.log; exit 1; }
 
+# the modulator benches simulate the extracted int1 with its parallel pieces merged
+extracted: build/extracted/int1_merged.spice
+
+build/extracted/int1_merged.spice: build/layout/int1.gds build/netlist/int1.spice scripts/merge_parallel.tcl
+	signoff extract signoff/int1.toml int1
+	tclsh scripts/merge_parallel.tcl build/extracted/int1.spice $@
+
 layout-png: doc/int1_layout.png
 
 doc/int1_layout.png: build/layout/int1.gds scripts/layout_png.py
@@ -60,7 +67,7 @@ run: netlists
 test:
 	tclsh tests/all.tcl
 
-check: netlists layout test
+check: netlists layout extracted test
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
