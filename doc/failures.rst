@@ -596,3 +596,16 @@ Ties at zero input
   input of 0.26 FS, where the ideal loop keeps x2 at least 13.7 mV from zero
   over its clocks, and the supply current barely depends on the input. The
   rows that name zero input (mod_dc at 0 FS) keep it.
+
+Cost of the extracted int1
+  Magic extracts every finger group of the drawing as a transistor of its
+  own, so the extracted int1 held 334 PSP instances and 42 shorted dummy
+  capacitors where the schematic holds 55 transistors. The first mod_dc runs
+  on it had taken 26 CPU minutes without reaching the end of the record,
+  against about 14 on the schematic, over the 30-minute limit of the bench.
+  make extracted now merges the pieces that share model, length and nets into
+  one device of the summed width and finger count, with their junction areas
+  summed (scripts/merge_parallel.tcl), drops dummies whose terminals all sit
+  on one net, and keeps every wiring capacitor. int1_step at ss_3v0_105c
+  reads 189.5 ns on the merged netlist against 189.0 ns on the netlist as
+  extracted.

@@ -173,4 +173,7 @@ schematic. Mismatch is not simulated on the layout.
 Not checked here: antenna rules, metal density and wire resistance. The
 models configuration names this layout, so every modulator bench that holds
 int1 simulates the extracted netlist, and the results table of the README
-says which figures come from it.
+says which figures come from it. Those benches use ``make extracted``, which
+takes the netlist of ``signoff extract`` and merges the transistor pieces
+that share model, length and nets (334 pieces into 55 devices), drops the
+shorted dummies, and keeps every wiring capacitor.
