@@ -609,3 +609,16 @@ Cost of the extracted int1
   on one net, and keeps every wiring capacitor. int1_step at ss_3v0_105c
   reads 189.5 ns on the merged netlist against 189.0 ns on the netlist as
   extracted.
+
+Zero input at ss_3v0_m40c with int1 extracted
+  With the extracted int1 (parallel pieces merged), eleven of the twelve
+  256-clock mod_dc runs completed, and the run at ss_3v0_m40c, 0 FS stopped
+  at 54.52 us, 23 ns after a clock rise, where the comparator decides on a
+  tie in x2 (see Ties at zero input). Of the five inputs that model_match
+  will use at that corner, -0.7, -0.35 and +0.7 FS completed, and +0.35 FS
+  stopped at 3.03 us, just after the supply-ramp grid ends, during the bias
+  start-up. The rows that hold the zero-input run stay in signoff/pending
+  with the figures of the eleven runs, after the attempts recorded above:
+  the tight charge tolerance, the breakpoint grid and its windows, looser
+  tolerances, the skewed buffers after the StrongARM and the bench input off
+  the ties.
