@@ -106,9 +106,13 @@ testbench.
      - mod_dc at every corner and input, two more inputs at ss_3v0_m40c
        (-0.35 and +0.35 FS), the crossing runs, and the CPU table of the
        design page
-     - every mod_dc run of the sign-off run completes; a run costs 13.9
-       CPU minutes at tt_3v3_27c and 14.4 at ss_3v0_m40c (+0.7 FS, timed on
-       a loaded machine) against 4, so the cost part stays open
+     - on the schematic every mod_dc run and the eight crossing runs
+       completed; with int1 extracted, eleven of twelve complete and the run
+       at ss_3v0_m40c, 0 FS stops at 54.52 us on a tie in x2 before the
+       comparator, so density and the swing rows stay open; a run costs 13.9
+       CPU minutes at tt_3v3_27c and 14.4 at ss_3v0_m40c (+0.7 FS,
+       schematic, timed on a loaded machine) against 4, so the cost part
+       stays open too
    * - R8
      - ota1_loop broke the loop with an injected source and scaled the result by a
        calibration against Cf1, so an error in the calibration or a common-mode
