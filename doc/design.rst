@@ -437,7 +437,8 @@ total in CI                                about 254
 model_match        20    14.4              288             to come, five inputs at four corners
 =================  ====  ================  ==============  =====================================
 
-The sign-off run stays above the 200 CPU minutes that allow CI on two cores
+The whole `make check` of .ci/run on a clean clone, with int1 extracted,
+took 241.8 CPU minutes and 36 minutes on eight threads. The sign-off run stays above the 200 CPU minutes that allow CI on two cores
 within 100 minutes, and a 256-clock run costs about three and a half times
 the 4 CPU minutes aimed at. Three attempts at the cost are recorded in
 doc/failures.rst (the ramp clkgen in place of the rhigh delays, the

@@ -622,3 +622,19 @@ Zero input at ss_3v0_m40c with int1 extracted
   the tight charge tolerance, the breakpoint grid and its windows, looser
   tolerances, the skewed buffers after the StrongARM and the bench input off
   the ties.
+
+  One more attempt was run on the stopped case alone: the same deck with
+  100 pF from avdd to avss beside the 1 Ohm supply resistor, as on-chip
+  decoupling would sit. It completed the whole record at ss_3v0_m40c, 0 FS
+  (density error 0.0000 % of FS, 16.3 CPU minutes on a loaded machine).
+  The benches do not carry it yet, because the other runs of the sign-off
+  run have not been repeated with it.
+
+Offset samples with int1 extracted
+  In the sign-off run with int1 extracted, 29 of the 30 offset samples
+  printed no vos_mv, so the stretch row reads nothing, where the schematic
+  gave 2.006 mV at three sigma (tt_3v3_27c, 30 samples, before the wells of
+  the pair moved to avdd). The bench prints its figure only when its own
+  checks on the bias nets and the common mode pass; which check refuses the
+  extracted runs was not looked into. The row is a stretch row and gates
+  nothing, and it is written down as not measured in the README.

@@ -25,23 +25,44 @@ The sizing of every block is derived in doc/design.rst.
 
 ## Results
 
-The figures below come from `signoff run signoff/mahsigma.toml` at the four
-corners of the specification: tt_3v3_27c, ss_3v0_105c, ss_3v0_m40c and
+The figures below come from `signoff run signoff/mahsigma.toml`, run by
+.ci/run on a clean clone, at the four corners of the specification: tt_3v3_27c, ss_3v0_105c, ss_3v0_m40c and
 ff_3v6_m40c. Each figure is the worst over the corners and inputs that the
 row covers. int1 is drawn (see Layout below), and the models configuration
 names its layout, so every bench that holds int1 simulates the netlist that
-Magic extracts from it, with capacitance only. int2, cmp, clkgen and bias are
+Magic extracts from it, with capacitance only and its parallel transistor
+pieces merged (make extracted). The noise bench is the exception, because
+its row is defined on the schematic. int2, cmp, clkgen and bias are
 simulated from their schematics. The view column says which int1 each figure
 comes from.
 
-RESULTS_TABLE
+| row | limit | figure | bench, corner | view | status |
+| --- | --- | --- | --- | --- | --- |
+| OTA1 DC gain across +-1 V output (ota1_gain) | >= 60 dB | 74.13 dB | ota1_dc, ss_3v0_105c | int1 extracted, rest schematic | met |
+| OTA1 phase margin (ota1_pm) | >= 60 deg | 81.87 deg | ota1_loop, ff_3v6_m40c | int1 extracted, rest schematic | met |
+| first integrator settling to 0.01 % (int1_settling) | <= 250 ns | 189.5 ns | int1_step, ss_3v0_105c | int1 extracted, rest schematic | met |
+| OTA2 phase margin (ota2_pm) | >= 60 deg | 82.0 deg | ota2_loop, ff_3v6_m40c | schematic | met |
+| output common mode 20 us after power-up (cm_startup) | <= 50 mV | 12.1 mV | startup, ff_3v6_m40c | int1 extracted, rest schematic | met |
+| bit density error, 0 and +-0.7 FS, typical (density_tt) | <= 2 % FS | 0.0024 % | mod_dc, tt_3v3_27c | int1 extracted, rest schematic | met |
+| bit density error, every corner (density) | <= 2 % FS | 0.0145 % in 11 of 12 runs | mod_dc, ss_3v0_m40c -0.7 FS | int1 extracted, rest schematic | unmet: the 0 FS run at ss_3v0_m40c stops at 54.52 us |
+| first integrator settled-state swing (int1_swing) | <= 1.0 V | 0.775 V in 11 of 12 runs | mod_dc, +0.7 FS | int1 extracted, rest schematic | unmet: same run |
+| second integrator settled-state swing (int2_swing) | <= 1.0 V | 0.371 V in 11 of 12 runs | mod_dc, -0.7 FS | int1 extracted, rest schematic | unmet: same run |
+| in-band input-referred noise at 105 C (noise) | <= 15 uVrms | 11.59 uVrms | noise, ff_3v6_m40c | schematic (the row is defined on it) | met, estimated from .noise |
+| supply current at 3.3 V, 27 C (supply_current) | <= 300 uA | 201.1 uA | mod_idd, tt_3v3_27c, 0.26 FS | int1 extracted, rest schematic | met |
+| peak SNDR on the model (sndr) | >= 88 dB | none | model_sndr |  | not built |
+| model against transistors, density (model_match) | <= 1.5 % FS | none | model_match |  | not built |
+| untrimmed offset, 3 sigma (offset, stretch) | +-2 mV | none | offset, tt_3v3_27c, 30 mismatch samples | int1 extracted, rest schematic | stretch, not measured: 29 of 30 samples print no vos_mv with int1 extracted |
+| int1 alone, one-clock step (int1_step, signoff/int1.toml) | 0.49 to 0.51 V | 0.49964 V | int1_alone, tt and ff | extracted by Magic, ideal sources | met |
 
 Rows of the project's own guard the clock phases (non-overlap 8 to 25 ns,
 lead of at least 3 ns, complement skew under 1 ns, no overlap from the supply
 ramp on), the bias (vcmi 0.9 to 1.3 V), the comparator (selects valid at
 least 100 ns before p2d, no wrong decision at +-1 mV, offset with mismatch)
 and the integrator waveforms (at least 0.5 V from either rail, each int1
-output within the +-0.7 V over which ota1_dc measures its gain). Items not
+output within the +-0.7 V over which ota1_dc measures its gain). The two
+waveform rows miss their figure in the same stopped run and read at least
+1.083 V from either rail and at most 0.424 V from vcm in the other eleven.
+Items not
 met or not built are listed with their reasons in signoff/pending, which CI
 prints. The crossings of supply, temperature and process outside the four
 corners are in doc/crossings.rst, and the cost of each bench is in the CPU
