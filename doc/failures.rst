@@ -635,6 +635,8 @@ Offset samples with int1 extracted
   printed no vos_mv, so the stretch row reads nothing, where the schematic
   gave 2.006 mV at three sigma (tt_3v3_27c, 30 samples, before the wells of
   the pair moved to avdd). The bench prints its figure only when its own
-  checks on the bias nets and the common mode pass; which check refuses the
-  extracted runs was not looked into. The row is a stretch row and gates
+  checks on the bias nets and the common mode pass. Sample 1 reports that
+  the bias moved by 5.07 mV and the output common mode by 10.99 mV during
+  its measured clocks, so the extracted int1 has not settled its common mode
+  by the time the bench measures; the other samples were not read. The row is a stretch row and gates
   nothing, and it is written down as not measured in the README.
