@@ -15,15 +15,9 @@ if {$argc != 2} {
 }
 lassign $argv input output
 
+# the + continuations folded back as ports.tcl does
 set handle [open $input]
-set lines {}
-foreach line [split [read $handle] \n] {
-    if {[string match "+*" $line] && [llength $lines] > 0} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-        lappend lines $line
-    }
-}
+set lines [split [regsub -all {\n\+} [read $handle] " "] \n]
 close $handle
 
 proc value {text} {

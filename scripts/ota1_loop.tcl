@@ -12,16 +12,9 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 
-# netlist lines, with continuation lines joined
+# netlist lines, with the + continuations folded back as ports.tcl does
 set handle [open $::env(SIGNOFF_NETLIST)]
-set lines {}
-foreach line [split [read $handle] \n] {
-    if {[string match "+*" $line] && [llength $lines] > 0} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-        lappend lines $line
-    }
-}
+set lines [split [regsub -all {\n\+} [read $handle] " "] \n]
 close $handle
 
 # body of int1
@@ -48,25 +41,22 @@ set moved {x1p 0 x1n 0}
 foreach line [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]] {
     set words [split [regsub -all {\s+} [string trim $line] " "] " "]
     set first [string tolower [lindex $words 0]]
+    set positions {}
     if {[string index $first 0] eq "x" && [llength $words] > 12 && [lindex $words 12] eq "int1_ota"} {
-        foreach position {7 8} {
-            set net [lindex $words $position]
-            if {[dict exists $outputs $net]} {
-                lset words $position [dict get $outputs $net]
-                dict incr moved $net
-            }
-        }
-        set line [join $words " "]
+        set positions {7 8}
     } elseif {[string index $first 0] eq "x" && [llength $words] > 5
               && [regexp {^sg13_hv_[np]mos$} [lindex $words 5]]
               && [lindex $words 2] in {vbnc vbpc}} {
-        foreach position {1 3} {
-            set net [lindex $words $position]
-            if {[dict exists $outputs $net]} {
-                lset words $position [dict get $outputs $net]
-                dict incr moved $net
-            }
+        set positions {1 3}
+    }
+    foreach position $positions {
+        set net [lindex $words $position]
+        if {[dict exists $outputs $net]} {
+            lset words $position [dict get $outputs $net]
+            dict incr moved $net
         }
+    }
+    if {[llength $positions] > 0} {
         set line [join $words " "]
     }
     lappend body $line
