@@ -640,3 +640,17 @@ Offset samples with int1 extracted
   its measured clocks, so the extracted int1 has not settled its common mode
   by the time the bench measures; the other samples were not read. The row is a stretch row and gates
   nothing, and it is written down as not measured in the README.
+
+Benches that named schematic internals
+  Once the models configuration named the int1 layout, three benches broke
+  on names that only the schematic has. ota1_loop built its probe copy from
+  the int1 sub-cells, which a flat extraction does not define, and its copy
+  then differed from the extracted cell by 272 % of the response; it is now
+  a command bench that writes the copy from the simulated int1 itself, with
+  the OTA outputs split from x1 (copy error 6e-5 % on the extracted int1).
+  noise checked the thermal terms of schematic switch devices by name
+  ("RHS invalid" on the extracted netlist); its row is defined on the
+  schematic, so it instantiates the schematic under a name of its own.
+  startup read the OTA1 tail two levels down (xdut.xint1.x1.tail), a path
+  that signoff does not map to the extracted names; the tail headroom is now
+  read in int1_step, where int1 is the instance under test.
