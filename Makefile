@@ -18,7 +18,7 @@ CROSSINGS := ss_3v6_m40c ff_3v0_105c ss_bcs_3v0_105c ff_wcs_3v6_m40c
 CROSSING_BENCHES := clkgen_phases cmp_decide bias_op int1_step ota1_dc ota2_loop startup
 CROSSING_INPUTS := -0.35 0.7
 
-.PHONY: all netlists layout extracted layout-png run test check crossings clean
+.PHONY: all netlists layout extracted layout-png plots run test check crossings clean
 
 all: netlists
 
@@ -60,6 +60,13 @@ layout-png: doc/int1_layout.png
 
 doc/int1_layout.png: build/layout/int1.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# machines keep nothing installed by hand, so gnuplot comes from apt on first use
+plots:
+	@command -v gnuplot > /dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; } || \
+	  { echo "plots: gnuplot-nox could not be installed" >&2; exit 1; }
+	tclsh scripts/plots.tcl build/signoff/mahsigma doc
 
 run: netlists
 	signoff sim signoff/mahsigma.toml mod_dc --corner $(CORNER) --at vin=$(VIN)
