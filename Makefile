@@ -18,7 +18,7 @@ CROSSINGS := ss_3v6_m40c ff_3v0_105c ss_bcs_3v0_105c ff_wcs_3v6_m40c
 CROSSING_BENCHES := clkgen_phases cmp_decide bias_op int1_step ota1_dc ota2_loop startup
 CROSSING_INPUTS := -0.35 0.7
 
-.PHONY: all netlists layout extracted layout-png plots run test check crossings clean
+.PHONY: all netlists layout extracted layout-png plots model-long datasheet run test check crossings clean
 
 all: netlists
 
@@ -99,6 +99,15 @@ crossings: netlists
 	    cat build/crossings/mod_dc_$${vin}_$$corner.log; \
 	  done; \
 	done
+
+# records too long for CI, on the model with the parameters that the last sign-off run kept
+model-long:
+	tclsh scripts/model_long.tcl build/signoff/mahsigma build/model_long
+
+# the datasheet's table of rows, from the last sign-off run of each configuration
+datasheet:
+	tclsh scripts/datasheet.tcl doc/datasheet_rows.rst signoff/mahsigma.limits.toml signoff/mahsigma.toml \
+	  signoff/int1.toml -- build/signoff/mahsigma/spec/values.csv build/signoff/int1/spec/values.csv
 
 clean:
 	rm -rf build

@@ -47,6 +47,9 @@ set num_threads=1
 save v(x1p) v(x1n) v(p2) v(avdd) v(xdut.x1.foldp) v(xdut.x1.foldn) v(xdut.x1.tail)
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
 tran 0.5n 9.6u 0 2n uic
+set wr_singlescale
+set wr_vecnames
+wrdata int1_step.txt v(x1p) v(x1n) v(p2)
 
 * every measured value starts out of range, because a failed meas keeps the old one
 let p_low = -9

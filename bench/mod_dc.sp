@@ -14,6 +14,9 @@ mod_dc whole modulator, 8 clocks of reset then 256 clocks at a DC input
 * off the clock edges, where its corner once stalled the time step
 vsupply supply 0 pwl(0 0 2.2u {vdd})
 rsupply supply avdd 1
+* decoupling at the pins, as the datasheet asks; without it the run at ss_3v0_m40c, 0 FS
+* stopped on avdd where the comparator decides a tie of x2
+cdecouple avdd avss 100p
 vground avss 0 0
 
 * signal, references and common mode through 1 kOhm

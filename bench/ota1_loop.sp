@@ -214,6 +214,9 @@ while k < 5
   let t = (tv * ti - 1) / (tv + ti + 2)
   let tmag = mag(t)
   let tphase = 180 / pi * cph(t)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$state}.txt tmag tphase
   let t0_db = db(tmag[0])
   let peak_db = db(vecmax(tmag))
   if vecmax(tmag) > 1

@@ -406,6 +406,52 @@ weighted one by 0.0024 %, so only the weighted mean shows circuit error
 against the 2 % and 1.5 % limits.
 Full scale is 1 V: a density of +1 is +1 V differential.
 
+Model
+-----
+
+The real-number model (model/mahsigma.sv) advances one sample a clock and is
+run in Icarus through scripts/model.tcl. Each integrator follows
+
+::
+
+    target = p x[n] + s a (input - v)
+    x[n+1] = clip(target - residual(distance, tau, SR), swing)
+
+where p = (1 + 1/A) / (1 + (1 + g)/A) and s = 1 / (1 + (1 + g)/A) give the
+leak and gain error of an SC integrator with DC gain A and ratio g = Cs/Cf
+(g = a1 for int1, a2 + a2 c2 for int2), as in Rosa, Sigma-Delta Converters,
+Ch. 3. The residual is that of the slew-then-exponential settling of
+"Modelling the non-ideal behaviour of sigma-delta modulators", §4, over the
+480 ns half-phase. The distance covered is (1 + k) times the step, because
+the bottom-plate step first throws the output the wrong way by k times the
+step (kick_v / step_v of int1_step). Seeded Gaussian noise is added at the
+input of each integrator, and the comparator decides against an offset with
+hysteresis.
+
+The model benches model_sndr and model_match take the parameters of their
+own corner from block benches that they run themselves
+(scripts/blocks.tcl), on the netlists that the configuration simulates.
+
+==================  ==================================================  ===================================
+parameter           source                                              note
+==================  ==================================================  ===================================
+a1, a2, a2 c2       cap_cmim of int1 (Cs1, Cf1) and int2 (Cs2a, Cs2b,   both sides averaged
+                    Cf2) in the simulated netlist
+A1                  ota1_dc, gain_min_db                                lowest over +-0.7 V per side
+tau1                ota1_loop, 1 / (2 pi f_u) of the phi2 loop gain     closed-loop time constant
+SR1, k1             int1_step, twice the slower side, kick_v / step_v   rising-side slew (R11)
+swing               ota1_dc, the walked range                           for int2 as well, same topology
+A2, tau2            ota2_loop, differential phi2 loop gain over beta2   int2 slew is not measured
+noise               noise at 105 C, vn_uvrms times sqrt(OSR)            at the input, white in band
+hysteresis          2 mV                                                the band that cmp_decide allows
+==================  ==================================================  ===================================
+
+The noise bench is run at 105 C at every corner, as its row is, so the model's
+thermal term is the worst-case one. Flicker noise is injected as white noise
+of the same in-band power. No block bench measures the slew of int2 or its
+range, so int2 settles fully in the model and clips at the range of OTA1.
+Its errors are shaped by the gain of the first integrator.
+
 CPU budget
 ----------
 

@@ -627,8 +627,13 @@ Zero input at ss_3v0_m40c with int1 extracted
   100 pF from avdd to avss beside the 1 Ohm supply resistor, as on-chip
   decoupling would sit. It completed the whole record at ss_3v0_m40c, 0 FS
   (density error 0.0000 % of FS, 16.3 CPU minutes on a loaded machine).
-  The benches do not carry it yet, because the other runs of the sign-off
-  run have not been repeated with it.
+  mod_dc now carries the 100 pF, and so does model_match, whose transistor
+  runs are mod_dc's deck. With it, all five inputs of model_match at
+  ss_3v0_m40c completed (-0.7, -0.35, 0, +0.35 and +0.7 FS, density errors of
+  at most 0.0145 % of FS), the +0.35 FS run included, which had stopped at
+  3.03 us without it, and the three mod_dc runs at tt_3v3_27c completed with
+  the same densities as before (0.0024 % of FS). The datasheet asks for
+  100 pF of decoupling at the pins.
 
 Offset samples with int1 extracted
   In the sign-off run with int1 extracted, 29 of the 30 offset samples
@@ -654,3 +659,18 @@ Benches that named schematic internals
   startup read the OTA1 tail two levels down (xdut.xint1.x1.tail), a path
   that signoff does not map to the extracted names; the tail headroom is now
   read in int1_step, where int1 is the instance under test.
+
+Model
+-----
+
+Figures in this section come from the model benches, run with
+``signoff sim`` at one corner on the extracted int1.
+
+Noise bench away from its temperature
+  The first parameter run of the model benches at tt_3v3_27c took its noise
+  term from the noise bench at the corner's own 27 C. The bench then refused
+  its figure, because
+  its phi1 check compares the sampled variance with 2kT/Cs1 at 105 C and read
+  0.79 of it. The noise bench is defined at 105 C, as its row is, so the
+  model benches run it there at every corner and the model's thermal term is
+  the worst case (11.31 uVrms at tt_3v3_27c).

@@ -14,6 +14,8 @@ module mahsigma_tb;
     real frequency = 0.0;
     real fs = 1e6;
     integer clocks = -1;
+    real step_dc = 0.0;
+    integer step_clock = -1;
     real magnitude [1:2];
     real peak [1:2] = '{0.0, 0.0};
 
@@ -57,6 +59,8 @@ module mahsigma_tb;
             else if (name == "frequency") frequency = value;
             else if (name == "fs") fs = value;
             else if (name == "clocks") clocks = $rtoi(value);
+            else if (name == "step_dc") step_dc = value;
+            else if (name == "step_clock") step_clock = $rtoi(value);
             else begin
                 dut.set_parameter(name, value, known);
                 if (!known)
@@ -93,7 +97,8 @@ module mahsigma_tb;
 
         // u changes after each rise, so clock n takes u[n]
         for (integer n = 0; n < clocks; n = n + 1) begin
-            u = dc + amplitude * $sin(6.283185307179586 * frequency * n / fs);
+            u = (step_clock >= 0 && n >= step_clock ? step_dc : dc)
+                + amplitude * $sin(6.283185307179586 * frequency * n / fs);
             @(posedge clk);
             #1;
             $fdisplay(bits, "%0d %0d %.17g %.17g", n, dout ? 1 : -1, x1, x2);

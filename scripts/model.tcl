@@ -3,7 +3,7 @@
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable count 0
-    variable stimulus_names {dc amplitude frequency fs clocks}
+    variable stimulus_names {dc amplitude frequency fs clocks step_clock step_dc}
 }
 
 proc model::ideal {} {

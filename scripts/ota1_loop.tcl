@@ -84,7 +84,8 @@ puts $handle [join $probe \n]
 puts $handle [join [lrange $deck 1 end] \n]
 close $handle
 
-# one ngspice run; its figures are the lines 'name = number'
+# one ngspice run in the run folder, where it writes its loop data; its figures are the lines 'name = number'
+cd $::env(SIGNOFF_DIR)
 set log [file join $::env(SIGNOFF_DIR) ota1_loop_probe.log]
 if {[catch {exec ngspice -b $run > $log 2>@1} message]} {
     fail "ngspice failed: $message (see $log)"

@@ -290,6 +290,14 @@ test hysteresis-band {a 100 mV band keeps the last decision inside it} -constrai
 } -result {0 1}
 
 # failures
+test step-input {a step from +0.7 to -0.7 at clock 512 moves the bits with it, and not before} -constraints built -body {
+    set run [run_model {} [dict create dc 0.7 amplitude 0 frequency 0 fs 1e6 clocks 1024 step_clock 512 step_dc -0.7]]
+    set bits [dict get $run bits]
+    set before [expr {([tcl::mathop::+ {*}[lrange $bits 256 511]]) / 256.0}]
+    set after [expr {([tcl::mathop::+ {*}[lrange $bits 768 1023]]) / 256.0}]
+    list [expr {abs($before - 0.7) < 0.02}] [expr {abs($after + 0.7) < 0.02}]
+} -result {1 1}
+
 test missing-params {a missing parameter file fails} -constraints built -body {
     model::simulate $work [file join $work no_such.params] [file join $work no_such.bits] 10
 } -returnCodes error -match glob -result {*vvp failed*no_such.params cannot be read*}

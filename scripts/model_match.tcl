@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# model_match as a command bench: the transistor modulator at five DC inputs, side by side,
+# against the model with the parameters of the same corner
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here blocks.tcl]
+source [file join $here model.tcl]
+source [file join $here bitstream.tcl]
+
+set bench model_match
+blocks::environment $bench
+
+set inputs {-0.7 -0.35 0.0 0.35 0.7}
+set clocks 256
+
+proc tag {input} {
+    if {$input == 0} {
+        return 0
+    }
+    return [format "%s%03d" [expr {$input < 0 ? "m" : "p"}] [expr {round(abs($input) * 100)}]]
+}
+
+# transistor runs, one ngspice thread each, all started at once
+set started {}
+foreach input $inputs {
+    set folder [file join $env(SIGNOFF_DIR) mod_dc_[tag $input]]
+    file mkdir $folder
+    set deck [file join $folder mod_dc.sp]
+    blocks::write_deck bench/mod_dc.sp $deck
+    set handle [open $deck]
+    set text [read $handle]
+    close $handle
+    if {[regsub -line {^\.param vin=\S+$} $text ".param vin=$input" text] != 1} {
+        blocks::fail $bench "bench/mod_dc.sp has no single '.param vin' line"
+    }
+    set handle [open $deck w]
+    puts -nonewline $handle $text
+    close $handle
+    file delete [file join $folder status]
+    exec sh -c {cd "$1" && ngspice -b mod_dc.sp > mod_dc.log 2>&1; echo $? > status} sh $folder &
+    lappend started $folder
+}
+
+# model parameters while the transistor runs go on
+if {[catch {blocks::parameters} parameters]} {
+    blocks::fail $bench $parameters
+}
+blocks::print $parameters
+set model_folder [file join $env(SIGNOFF_DIR) model]
+file mkdir $model_folder
+if {[catch {model::build $model_folder} message]} {
+    blocks::fail $bench $message
+}
+
+# the transistor bits count from the first decision after reset falls, one clock after
+# the loop's own first decision from reset
+set model_density {}
+foreach input $inputs {
+    set stimulus [dict create dc $input amplitude 0.0 frequency 0.0 fs 1e6 clocks [expr {$clocks + 1}]]
+    if {[catch {
+        set run [model::run $model_folder $parameters $stimulus]
+        set density [bitstream::density [lrange [dict get $run bits] 1 end] $input]
+    } message]} {
+        blocks::fail $bench "model at $input: $message"
+    }
+    dict set model_density $input [dict get $density weighted]
+}
+
+# wait for every transistor run; the time-out is the bench's own
+foreach folder $started {
+    while {![file exists [file join $folder status]]} {
+        after 5000
+    }
+}
+
+set worst -1.0
+set failed 0
+foreach input $inputs folder $started {
+    set handle [open [file join $folder status]]
+    set status [string trim [read $handle]]
+    close $handle
+    set log [file join $folder mod_dc.log]
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$status ne "0" || [regexp -nocase -line {^.*(simulation\(s\) aborted|simulation interrupted|timestep too small|singular matrix).*$} $output found]} {
+        if {![info exists found]} {
+            set found "exit status $status"
+        }
+        puts stderr "$bench: transistor run at $input stopped: [string trim $found] (see $log)"
+        unset found
+        incr failed
+        continue
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VIN) $input
+    if {[catch {exec tclsh [file join $here mod_dc.tcl] 2>@1} reduced]} {
+        puts stderr "$bench: reduction at $input failed: $reduced"
+        incr failed
+        continue
+    }
+    if {![regexp -line {^density_weighted = (\S+)$} $reduced -> transistor]} {
+        puts stderr "$bench: no density_weighted at $input"
+        incr failed
+        continue
+    }
+    set model [dict get $model_density $input]
+    set difference [expr {100 * abs($model - $transistor)}]
+    puts [format "density_transistor_%s = %.5f" [tag $input] $transistor]
+    puts [format "density_model_%s = %.5f" [tag $input] $model]
+    puts [format "density_diff_%s_pct = %.4f" [tag $input] $difference]
+    set worst [expr {max($worst, $difference)}]
+}
+
+if {$failed > 0} {
+    blocks::fail $bench "$failed of [llength $inputs] transistor runs gave no density"
+}
+puts [format "density_diff_pct = %.4f" $worst]

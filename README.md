@@ -96,7 +96,7 @@ from the first clock rise after rst falls.
 
 ## Use
 
-Two commands are used:
+These targets are used:
 
 - `make run` simulates the whole modulator at tt_3v3_27c at one DC input
   (`make run VIN=0.7 CORNER=ss_3v0_105c` for another) and prints its
@@ -105,10 +105,16 @@ Two commands are used:
   layout from its Tcl script, runs the Tcl tests and then `signoff run` on
   each configuration in signoff/.
 - `make crossings` runs the crossing corners once, outside CI.
+- `make model-long` runs the records too long for CI on the model (2^18-clock
+  spectra at every corner, the largest stable input and the overload
+  recovery), with the parameters that the last sign-off run kept.
+- `make plots` and `make datasheet` draw the datasheet's plots and write its
+  table of rows from the last sign-off run.
 
 The project needs the IHP SG13G2 PDK under $PDK_ROOT, ngspice, xschem,
-Magic, KLayout, tclsh with tcllib, and `signoff`, the sign-off command
-installed with the design tools.
+Magic, KLayout, Icarus Verilog for the model, tclsh with tcllib, and
+`signoff`, the sign-off command installed with the design tools. `make plots`
+installs gnuplot from Debian's packages when it is missing.
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A last
 line of SIGNOFF OPEN means that every failing item is listed in
 signoff/pending, which CI prints. CI (.ci/run) calls `make check`.
@@ -121,8 +127,9 @@ signoff/pending, which CI prints. CI (.ci/run) calls `make check`.
 | layout/ | the Magic drawing of int1 |
 | spice/mahsigma.spice | the modulator top, which connects the leaves |
 | bench/ | ngspice testbenches, one per measurement |
-| scripts/ | Tcl result reduction (bitstream density, swing, start-up) and the ideal loop |
+| model/ | the real-number SystemVerilog model and its Icarus testbench |
+| scripts/ | Tcl result reduction (bitstream density, swing, start-up, spectrum and SNDR), the ideal loop, the model driver and the model benches |
 | tests/ | tcltest tests of the reduction, with the cases they read in tests/cases/ |
 | signoff/ | the sign-off configurations of the modulator and of int1, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners |
-| doc/ | design and budgets, design review, design failures |
+| doc/ | datasheet, design and budgets, layout, design review, design failures |
