@@ -107,7 +107,7 @@ model-long:
 # the datasheet's table of rows, from the last sign-off run of each configuration
 datasheet:
 	tclsh scripts/datasheet.tcl doc/datasheet_rows.rst signoff/mahsigma.limits.toml signoff/mahsigma.toml \
-	  signoff/int1.toml -- build/signoff/mahsigma/spec/values.csv build/signoff/int1/spec/values.csv
+	  signoff/int1.toml -- build/signoff/mahsigma build/signoff/int1
 
 clean:
 	rm -rf build

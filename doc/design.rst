@@ -479,16 +479,25 @@ mod_idd            1     2.1               2.1             tt_3v3_27c
 noise              4     0.1               0.4             tt_3v3_27c at 105 C
 bias_op            4     0.04              0.2             four crossing corners
 fault (int1)       4     1.0               4.0             reruns int1_step at every corner
-total in CI                                about 254
-model_match        20    14.4              288             to come, five inputs at four corners
+model_sndr         4     6.8               27              tt_3v3_27c, block benches 4.7, model 2.1
+model_match        4     97.6              390             ss_3v0_m40c, five transistor runs and the block benches
+fault (int2)       4     6.8               27              reruns model_sndr at every corner
+total in CI                                about 700
 =================  ====  ================  ==============  =====================================
 
-The whole `make check` of .ci/run on a clean clone, with int1 extracted,
-took 241.8 CPU minutes and 36 minutes on eight threads. The sign-off run stays above the 200 CPU minutes that allow CI on two cores
-within 100 minutes, and a 256-clock run costs about three and a half times
-the 4 CPU minutes aimed at. Three attempts at the cost are recorded in
+model_sndr and model_match were timed with ``signoff sim`` at one corner, on
+the extracted int1. model_match ran beside three mod_dc runs on eight
+threads, and each of its transistor runs took about 18 CPU minutes instead of
+14, as runs that share the machine's cores and caches run slower.
+
+The whole `make check` of .ci/run on a clean clone, with int1 extracted and
+the model benches in, took 708.9 CPU minutes and 1 hour 37 minutes on eight
+threads (commit 90348e8), against 241.8 CPU minutes before the model. It
+stays far above the 200 CPU minutes that allow CI on two cores within
+120 minutes, and a 256-clock run costs about three and a half times the
+4 CPU minutes aimed at. Three attempts at the cost are recorded in
 doc/failures.rst (the ramp clkgen in place of the rhigh delays, the
 breakpoint grid at the default charge tolerance, and looser tolerances under
 the grid), and the figure that .ci/run prints for `make check` is the
-measured total. model_match will not fit beside the present runs until the
-whole-modulator run comes down by about four times.
+measured total. The 32 whole-modulator records (12 of mod_dc, 20 of
+model_match) make up about 550 CPU minutes of it.

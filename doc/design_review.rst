@@ -79,7 +79,11 @@ testbench.
        stay below -97 dBc at -3 dBFS; model_sndr sweeps -8 to -1 dBFS at
        three tone frequencies
      - model_sndr with ideal blocks, then at every corner
-     - not run, the model is not built yet
+     - with ideal blocks the model gives the bits of the loop equations
+       (tests/model.test); in the sign-off run model_sndr reads 93.76 to
+       95.14 dB at the four corners, peaking at -1 or -2 dBFS and 1785 Hz,
+       where the ideal loop gives 100.4 to 101.9 dB, so thermal noise sets
+       the peak
    * - R6
      - the CI cost table summed to 199 CPU-min without the planted faults; a
        fault caught by model_match reruns 88 CPU-min, so a whole run could
@@ -108,8 +112,10 @@ testbench.
        design page
      - on the schematic every mod_dc run and the eight crossing runs
        completed; with int1 extracted, eleven of twelve complete and the run
-       at ss_3v0_m40c, 0 FS stops at 54.52 us on a tie in x2 before the
-       comparator, so density and the swing rows stay open; a run costs 13.9
+       at ss_3v0_m40c, 0 FS stopped at 54.52 us on a tie in x2 before the
+       comparator, until mod_dc took 100 pF of decoupling at the pins, with
+       which the five model_match inputs at ss_3v0_m40c and the three mod_dc
+       inputs at tt_3v3_27c completed; a run costs 13.9
        CPU minutes at tt_3v3_27c and 14.4 at ss_3v0_m40c (+0.7 FS,
        schematic, timed on a loaded machine) against 4, so the cost part
        stays open too

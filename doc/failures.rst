@@ -674,3 +674,24 @@ Noise bench away from its temperature
   0.79 of it. The noise bench is defined at 105 C, as its row is, so the
   model benches run it there at every corner and the model's thermal term is
   the worst case (11.31 uVrms at tt_3v3_27c).
+
+Cost of model_match
+  model_match runs five 256-clock transistor records at each corner, so the
+  sign-off run holds 32 whole-modulator records instead of 12. The clean-clone
+  run of .ci/run at commit 90348e8 took 708.9 CPU minutes in `make check`
+  and 1 hour 37 minutes on eight threads, against 241.8 CPU minutes without
+  the model benches, and far above the 200 CPU minutes that CI on two cores
+  allows. Every run completed. The cost of one record stays as recorded in
+  Cost of the 256-clock record and Time-step stalls and the breakpoint grid,
+  after three attempts, and the CPU table of doc/design.rst holds the
+  figures.
+
+Overload recovery read at the end of the record
+  The first run of make model-long read a recovery of 2676 clocks from
+  1.2 FS to 0.5 FS at tt_3v3_27c. The states had been back within the peaks
+  of an undisturbed 0.5 FS run about 76 clocks after the step, but late in
+  the record x2 reached 0.217 V against the undisturbed 0.214 V, and the
+  criterion took the last clock outside those peaks. With noise the pattern
+  of one input moves a little over a record, so the peaks now carry 10 % of
+  margin (32 clocks), and a figure that falls in the last 512 clocks of the
+  record is refused as undecided.

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # the datasheet's table of rows, from the limits and the values.csv of a sign-off run
-# usage: tclsh scripts/datasheet.tcl OUTPUT LIMITS... -- VALUES...
+# usage: tclsh scripts/datasheet.tcl OUTPUT LIMITS... -- RUN...
+# RUN is the folder of a sign-off run (build/signoff/NAME); its spec/values.csv gives the
+# figures, and the cells that each bench simulated give the view of int1
 
 package require csv
 
@@ -73,18 +75,44 @@ proc read_values {path} {
 
 set split [lsearch -exact $argv --]
 if {[llength $argv] < 4 || $split < 2} {
-    fail "usage: tclsh scripts/datasheet.tcl OUTPUT LIMITS... -- VALUES..."
+    fail "usage: tclsh scripts/datasheet.tcl OUTPUT LIMITS... -- RUN..."
 }
 set output [lindex $argv 0]
 set rows {}
 foreach path [lrange $argv 1 [expr {$split - 1}]] {
     set rows [concat $rows [read_rows $path]]
 }
+# the int1 that a bench simulated: the extracted netlist is flat, the schematic has int1_ota;
+# signoff names both views of a models configuration "schematic"
+proc int1_view {run bench} {
+    set views {}
+    foreach path [glob -nocomplain -directory [file join $run spec $bench] */cells.spice] {
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {![regexp -line {^\.subckt int1 } $text]} {
+            set view "schematic"
+        } elseif {[regexp -line {^\.subckt int1_ota } $text]} {
+            set view "int1 schematic"
+        } else {
+            set view "int1 extracted"
+        }
+        if {$view ni $views} {
+            lappend views $view
+        }
+    }
+    if {[llength $views] == 0} {
+        fail "no cells of bench $bench under $run"
+    }
+    return [join $views ", "]
+}
+
 set values {}
-foreach path [lrange $argv [expr {$split + 1}] end] {
-    dict for {row list} [read_values $path] {
+set runs [lrange $argv [expr {$split + 1}] end]
+foreach run $runs {
+    dict for {row list} [read_values [file join $run spec values.csv]] {
         foreach entry $list {
-            dict lappend values $row $entry
+            dict lappend values $row [linsert $entry end $run]
         }
     }
 }
@@ -141,8 +169,14 @@ foreach row $rows {
         set entries [dict get $values $name]
     }
     set netlists {}
+    set bench [lindex [split [dict get $row figure] .] 0]
     foreach entry $entries {
-        set view [string map {layout extracted} [lindex $entry 2]]
+        lassign $entry where value netlist run
+        if {$netlist eq "layout"} {
+            set view "extracted by signoff"
+        } else {
+            set view [int1_view $run $bench]
+        }
         if {$view ni $netlists} {
             lappend netlists $view
         }
@@ -157,6 +191,11 @@ foreach row $rows {
         set figure [worst $row $entries $corner]
         if {$figure eq ""} {
             set figure "not run"
+            foreach run $runs {
+                if {[llength [glob -nocomplain -directory [file join $run spec $bench] -type d $corner*]] > 0} {
+                    set figure "no value"
+                }
+            }
         }
         lappend table "     - $figure"
     }
@@ -167,9 +206,9 @@ foreach row $rows {
     lappend table "     - $unit"
     set view [join $netlists {, }]
     if {[llength $netlists] == 0} {
-        set view "none"
+        set view "no figure"
     } elseif {[string match model_sndr.* [dict get $row figure]]} {
-        set view "model, block parameters from $view"
+        set view "model, block benches with $view"
     } elseif {[string match model_match.* [dict get $row figure]]} {
         set view "model against transistors, $view"
     }

@@ -28,13 +28,16 @@ The sizing of every block is derived in doc/design.rst.
 The figures below come from `signoff run signoff/mahsigma.toml`, run by
 .ci/run on a clean clone, at the four corners of the specification: tt_3v3_27c, ss_3v0_105c, ss_3v0_m40c and
 ff_3v6_m40c. Each figure is the worst over the corners and inputs that the
-row covers. int1 is drawn (see Layout below), and the models configuration
-names its layout, so every bench that holds int1 simulates the netlist that
-Magic extracts from it, with capacitance only and its parallel transistor
-pieces merged (make extracted). The noise bench is the exception, because
-its row is defined on the schematic. int2, cmp, clkgen and bias are
-simulated from their schematics. The view column says which int1 each figure
-comes from.
+row covers. The datasheet, doc/datasheet.rst, gives every row at each corner
+with the noise and SNDR budget and the main plots. int1 is drawn (see Layout
+below), and the models configuration names its layout, so every bench that
+holds int1 simulates the netlist that Magic extracts from it, with
+capacitance only and its parallel transistor pieces merged (make extracted).
+The noise bench is the exception, because its row is defined on the
+schematic. int2, cmp, clkgen and bias are simulated from their schematics.
+The view column says which int1 each figure comes from. signoff's own table
+marks every figure of the models configuration "on the schematic", although
+the cells.spice of each run holds the flat extracted int1.
 
 | row | limit | figure | bench, corner | view | status |
 | --- | --- | --- | --- | --- | --- |
@@ -44,13 +47,13 @@ comes from.
 | OTA2 phase margin (ota2_pm) | >= 60 deg | 82.0 deg | ota2_loop, ff_3v6_m40c | schematic | met |
 | output common mode 20 us after power-up (cm_startup) | <= 50 mV | 12.1 mV | startup, ff_3v6_m40c | int1 extracted, rest schematic | met |
 | bit density error, 0 and +-0.7 FS, typical (density_tt) | <= 2 % FS | 0.0024 % | mod_dc, tt_3v3_27c | int1 extracted, rest schematic | met |
-| bit density error, every corner (density) | <= 2 % FS | 0.0145 % in 11 of 12 runs | mod_dc, ss_3v0_m40c -0.7 FS | int1 extracted, rest schematic | unmet: the 0 FS run at ss_3v0_m40c stops at 54.52 us |
-| first integrator settled-state swing (int1_swing) | <= 1.0 V | 0.775 V in 11 of 12 runs | mod_dc, +0.7 FS | int1 extracted, rest schematic | unmet: same run |
-| second integrator settled-state swing (int2_swing) | <= 1.0 V | 0.371 V in 11 of 12 runs | mod_dc, -0.7 FS | int1 extracted, rest schematic | unmet: same run |
+| bit density error, every corner (density) | <= 2 % FS | 0.0145 % | mod_dc, ss_3v0_105c -0.7 FS | int1 extracted, rest schematic | met |
+| first integrator settled-state swing (int1_swing) | <= 1.0 V | 0.7748 V | mod_dc, tt_3v3_27c +0.7 FS | int1 extracted, rest schematic | met |
+| second integrator settled-state swing (int2_swing) | <= 1.0 V | 0.3712 V | mod_dc, ss_3v0_m40c -0.7 FS | int1 extracted, rest schematic | met |
 | in-band input-referred noise at 105 C (noise) | <= 15 uVrms | 11.59 uVrms | noise, ff_3v6_m40c | schematic (the row is defined on it) | met, estimated from .noise |
 | supply current at 3.3 V, 27 C (supply_current) | <= 300 uA | 201.1 uA | mod_idd, tt_3v3_27c, 0.26 FS | int1 extracted, rest schematic | met |
-| peak SNDR on the model (sndr) | >= 88 dB | none | model_sndr |  | not built |
-| model against transistors, density (model_match) | <= 1.5 % FS | none | model_match |  | not built |
+| peak SNDR on the model (sndr) | >= 88 dB | 93.76 dB | model_sndr, tt_3v3_27c (93.76 to 95.14 dB over the corners) | model, block benches with int1 extracted | met |
+| model against transistors, density (model_match) | <= 1.5 % FS | 0.0247 % | model_match, ss_3v0_105c -0.7 FS | model against transistors, int1 extracted | met |
 | untrimmed offset, 3 sigma (offset, stretch) | +-2 mV | none | offset, tt_3v3_27c, 30 mismatch samples | int1 extracted, rest schematic | stretch, not measured: 29 of 30 samples print no vos_mv with int1 extracted |
 | int1 alone, one-clock step (int1_step, signoff/int1.toml) | 0.49 to 0.51 V | 0.49964 V | int1_alone, tt and ff | extracted by Magic, ideal sources | met |
 
@@ -59,14 +62,24 @@ lead of at least 3 ns, complement skew under 1 ns, no overlap from the supply
 ramp on), the bias (vcmi 0.9 to 1.3 V), the comparator (selects valid at
 least 100 ns before p2d, no wrong decision at +-1 mV, offset with mismatch)
 and the integrator waveforms (at least 0.5 V from either rail, each int1
-output within the +-0.7 V over which ota1_dc measures its gain). The two
-waveform rows miss their figure in the same stopped run and read at least
-1.083 V from either rail and at most 0.424 V from vcm in the other eleven.
-Items not
-met or not built are listed with their reasons in signoff/pending, which CI
-prints. The crossings of supply, temperature and process outside the four
-corners are in doc/crossings.rst, and the cost of each bench is in the CPU
-table of doc/design.rst.
+output within the +-0.7 V over which ota1_dc measures its gain). The
+waveforms stay at least 1.083 V from either rail and each int1 output within
+0.424 V of vcm. Items not met are listed with their reasons in
+signoff/pending, which CI prints: the planted fault dac_gate_pmos_off, whose
+patch no longer reaches the extracted int1.
+
+The whole-modulator runs place 100 pF between avdd and avss at the pins of
+the IP, which the datasheet asks for. Without it the run at ss_3v0_m40c,
+0 FS stopped on a tie of x2 before the comparator.
+
+The clean-clone run of .ci/run at commit 90348e8 exited 0 with
+"91 passed, 0 failed", signoff/int1.toml ending SIGNOFF PASS and
+signoff/mahsigma.toml SIGNOFF OPEN. It took 1 hour 37 minutes on eight
+threads and 708.9 CPU minutes in `make check`, far above the 200 CPU minutes
+aimed at, because model_match runs twenty 256-clock transistor records.
+The crossings of supply, temperature and process outside the four corners
+are in doc/crossings.rst, and the cost of each bench is in the CPU table of
+doc/design.rst.
 
 ## Layout
 
