@@ -153,7 +153,11 @@ ss corners share their noise figures because the noise bench runs at 105 C
 and 3.0 V at both. Thermal noise sets the peak SNDR at every corner, 5 to
 8 dB below the quantization limit of the loop, and leakage, settling and
 clipping together move the SNDR without noise by at most 2 dB from that of
-the ideal loop.
+the ideal loop. The model takes OTA1's gain as one value, the lowest over
+its swing, so its only distortion comes from slew and clipping. The gain
+changes little across the swing (ota1_dc: 74.1 to 76.7 dB at its lowest,
+76.3 to 77.7 dB at mid swing), and that change is not modelled as a
+nonlinearity, so the distortion that it would add is not in these figures.
 
 Plots
 -----
