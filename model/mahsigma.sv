@@ -28,27 +28,7 @@
 // the x1 input of the second integrator, both in V rms per sample. The
 // comparator decides 1 where x2 >= offset - v * hysteresis / 2, with v the
 // last decision (+1 after reset).
-module mahsigma_model #(
-    parameter real a1 = 0.25,
-    parameter real a2 = 0.25,
-    parameter real a2c2 = 0.125,
-    parameter real gain1 = 0.0,
-    parameter real gain2 = 0.0,
-    parameter real tau1 = 0.0,
-    parameter real tau2 = 0.0,
-    parameter real slew1 = 0.0,
-    parameter real slew2 = 0.0,
-    parameter real kick1 = 0.0,
-    parameter real kick2 = 0.0,
-    parameter real half_phase = 480e-9,
-    parameter real swing1 = 0.0,
-    parameter real swing2 = 0.0,
-    parameter real noise1 = 0.0,
-    parameter real noise2 = 0.0,
-    parameter real offset = 0.0,
-    parameter real hysteresis = 0.0,
-    parameter integer seed = 1
-) (
+module mahsigma_model (
     input  logic clk,
     input  logic reset,
     input  real  u,
@@ -57,23 +37,23 @@ module mahsigma_model #(
     output real  x2
 );
 
-    // Parameters are fixed at elaboration, so the model runs on these copies,
-    // which set_parameter can change before reset is released. The values used
-    // every clock are held in arrays because vvp loads an array word much
+    // One compiled model serves every run, so its parameters are variables, set by
+    // set_parameter before reset is released, with the ideal loop as defaults. The
+    // values used every clock are held in arrays because vvp loads an array word much
     // faster than a real variable.
-    real a1_value = a1;
-    real a2_value = a2;
-    real a2c2_value = a2c2;
-    real half_phase_value = half_phase;
-    real offset_value = offset;
-    real hysteresis_value = hysteresis;
-    integer seed_value = seed;
-    real gain [1:2] = '{gain1, gain2};
-    real tau [1:2] = '{tau1, tau2};
-    real slew [1:2] = '{slew1, slew2};
-    real kick [1:2] = '{kick1, kick2};
-    real swing [1:2] = '{swing1, swing2};
-    real noise [1:2] = '{noise1, noise2};
+    real a1_value = 0.25;
+    real a2_value = 0.25;
+    real a2c2_value = 0.125;
+    real half_phase_value = 480e-9;
+    real offset_value = 0.0;
+    real hysteresis_value = 0.0;
+    integer seed_value = 1;
+    real gain [1:2] = '{0.0, 0.0};
+    real tau [1:2] = '{0.0, 0.0};
+    real slew [1:2] = '{0.0, 0.0};
+    real kick [1:2] = '{0.0, 0.0};
+    real swing [1:2] = '{0.0, 0.0};
+    real noise [1:2] = '{0.0, 0.0};
 
     task automatic set_parameter(input string name, input real value, output bit known);
         known = 1'b1;
