@@ -138,14 +138,20 @@ proc blocks::write_deck {source target {inner 0} {extra {}}} {
     close $handle
 }
 
-# figures 'name = number' of a log; a run that stopped or printed nothing is an error
-proc blocks::figures {log} {
+# the text of an ngspice log; a run that stopped is an error
+proc blocks::log {log} {
     set handle [open $log]
     set output [read $handle]
     close $handle
     if {[regexp -nocase -line {^.*(simulation\(s\) aborted|simulation interrupted|unknown subckt|timestep too small|singular matrix|too few parameters|could not find).*$} $output found]} {
         error "ngspice: [string trim $found] (see $log)"
     }
+    return $output
+}
+
+# figures 'name = number' of a log; a run that stopped or printed nothing is an error
+proc blocks::figures {log} {
+    set output [log $log]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]

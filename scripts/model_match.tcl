@@ -80,15 +80,11 @@ foreach input $inputs folder $started {
     set status [string trim [read $handle]]
     close $handle
     set log [file join $folder mod_dc.log]
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    if {$status ne "0" || [regexp -nocase -line {^.*(simulation\(s\) aborted|simulation interrupted|timestep too small|singular matrix).*$} $output found]} {
-        if {![info exists found]} {
-            set found "exit status $status"
-        }
-        puts stderr "$bench: transistor run at $input stopped: [string trim $found] (see $log)"
-        unset found
+    if {$status ne "0"} {
+        set message "exit status $status (see $log)"
+    }
+    if {$status ne "0" || [catch {blocks::log $log} message]} {
+        puts stderr "$bench: transistor run at $input stopped: $message"
         incr failed
         continue
     }

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # ota1_loop as a command bench: writes int1_probe from the simulated int1 and runs bench/ota1_loop.sp
 
+source [file join [file dirname [file normalize [info script]]] blocks.tcl]
+
 proc fail {message} {
     puts stderr "ota1_loop: $message"
     exit 1
@@ -12,10 +14,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 
-# netlist lines, with the + continuations folded back as ports.tcl does
-set handle [open $::env(SIGNOFF_NETLIST)]
-set lines [split [regsub -all {\n\+} [read $handle] " "] \n]
-close $handle
+set lines [blocks::netlist_lines $::env(SIGNOFF_NETLIST)]
 
 # body of int1
 set start -1
@@ -90,21 +89,14 @@ set log [file join $::env(SIGNOFF_DIR) ota1_loop_probe.log]
 if {[catch {exec ngspice -b $run > $log 2>@1} message]} {
     fail "ngspice failed: $message (see $log)"
 }
-set handle [open $log]
-set output [read $handle]
-close $handle
-if {[regexp -nocase -line {^.*(simulation\(s\) aborted|simulation interrupted|unknown subckt|timestep too small|singular matrix|too few parameters|could not find).*$} $output found]} {
-    fail "ngspice: $found (see $log)"
+if {[catch {blocks::figures $log} figures]} {
+    fail $figures
 }
-set figures 0
-foreach line [split $output \n] {
-    if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
-        puts "$name = $value"
-        incr figures
-    } elseif {[string match "ota1_loop:*" [string trim $line]]} {
+dict for {name value} $figures {
+    puts "$name = $value"
+}
+foreach line [split [blocks::log $log] \n] {
+    if {[string match "ota1_loop:*" [string trim $line]]} {
         puts stderr [string trim $line]
     }
-}
-if {$figures == 0} {
-    fail "no figures printed (see $log)"
 }
