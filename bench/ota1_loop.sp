@@ -1,4 +1,4 @@
-ota1_loop OTA1 differential loop gain by Middlebrook double injection, switches held in phi1, phi2 and reset
+ota1_loop OTA1 differential and common-mode loop gain by Middlebrook double injection, switches held in phi1, phi2 and reset
 
 * the loop of int1 closes inside the cell, so the probe sits in a copy of the simulated int1 whose
 * OTA outputs are split from x1 (int1_probe, written from the netlist by scripts/ota1_loop.tcl, for
@@ -12,21 +12,21 @@ iref 0 ibias 5u
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * signal and references through 1 kOhm, one set for the cell and one for the copy
-vinp inp_drive 0 dc 1.5 ac 0
+vinp inp_drive 0 1.5
 rinp inp_drive inp 1k
-vinn inn_drive 0 dc 1.5 ac 0
+vinn inn_drive 0 1.5
 rinn inn_drive inn 1k
-vrefp refp_drive 0 dc 2.0 ac 0
+vrefp refp_drive 0 2.0
 rrefp refp_drive refp 1k
-vrefn refn_drive 0 dc 1.0 ac 0
+vrefn refn_drive 0 1.0
 rrefn refn_drive refn 1k
-vinpc inpc_drive 0 dc 1.5 ac 0
+vinpc inpc_drive 0 1.5
 rinpc inpc_drive inpc 1k
-vinnc innc_drive 0 dc 1.5 ac 0
+vinnc innc_drive 0 1.5
 rinnc innc_drive innc 1k
-vrefpc refpc_drive 0 dc 2.0 ac 0
+vrefpc refpc_drive 0 2.0
 rrefpc refpc_drive refpc 1k
-vrefnc refnc_drive 0 dc 1.0 ac 0
+vrefnc refnc_drive 0 1.0
 rrefnc refnc_drive refnc 1k
 vvcm vcm_drive 0 1.5
 rvcm vcm_drive vcm 1k
@@ -65,6 +65,8 @@ rrstib rstib_drive rstib 1k
 * the cell
 xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
 + fbp fbpb fbn fbnb x1p x1n int1
+icell_p 0 x1p dc 0 ac 0
+icell_n 0 x1n dc 0 ac 0
 
 * the copy, with the probe between the OTA outputs and x1
 xcopy avdd avss inpc innc refpc refnc vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
@@ -120,11 +122,14 @@ lservo_ctrlc servo_ctrlc xloadc.ctrl 1e12
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let pm_worst = 360
 let bad = 0
 let cmfb_ref = 0
-let copy_err = 0
 let copy_worst = 0
+let mode = 0
+let sign = -1
 let k = 1
 
 * states: phi1, phi2, reset in phi1, reset in phi2
@@ -157,96 +162,93 @@ while k < 5
     let cmfb_ref = 1000 * (v(xdut.cmc) - v(vbcm))
   end
 
-* copy against cell: the same differential drive into both, the probe sources at zero. The drive
-* reaches the OTA through Cs1 from the references in phi2 and from the inputs in phi1
-  if (k = 2) or (k = 4)
-    alter @vrefp[acmag] = 0.5
-    alter @vrefn[acmag] = 0.5
-    alter @vrefn[acphase] = 180
-    alter @vrefpc[acmag] = 0.5
-    alter @vrefnc[acmag] = 0.5
-    alter @vrefnc[acphase] = 180
-  else
-    alter @vinp[acmag] = 0.5
-    alter @vinn[acmag] = 0.5
-    alter @vinn[acphase] = 180
-    alter @vinpc[acmag] = 0.5
-    alter @vinnc[acmag] = 0.5
-    alter @vinnc[acphase] = 180
-  end
-  ac dec 10 1k 1g
-  let hcell = v(x1p) - v(x1n)
-  let hcopy = v(x1pc) - v(x1nc)
-  let copy_err = 100 * vecmax(mag(hcopy - hcell) / (mag(hcell) + 1e-3 * vecmax(mag(hcell))))
-  if copy_err > copy_worst
-    let copy_worst = copy_err
-  end
-  alter @vinp[acmag] = 0
-  alter @vinn[acmag] = 0
-  alter @vrefp[acmag] = 0
-  alter @vrefn[acmag] = 0
-  alter @vinpc[acmag] = 0
-  alter @vinnc[acmag] = 0
-  alter @vrefpc[acmag] = 0
-  alter @vrefnc[acmag] = 0
-
-* voltage injection, differential, in series with the OTA outputs: tv is the returned over the driving voltage
-  alter @vprobe_p[acmag] = 0.5
-  alter @vprobe_n[acmag] = 0.5
-  alter @vprobe_n[acphase] = 180
-  ac dec 20 1k 3g
-  let tv = -(v(otap) - v(otan)) / (v(x1pc) - v(x1nc))
-  set tv_run = "$curplot"
-  alter @vprobe_p[acmag] = 0
-  alter @vprobe_n[acmag] = 0
-
-* current injection, differential, into x1: ti is the current from the OTA over the current into the load
-  alter @iprobe_p[acmag] = 0.5
-  alter @iprobe_n[acmag] = 0.5
-  alter @iprobe_n[acphase] = 180
-  ac dec 20 1k 3g
-  let iy = i(vprobe_p) - i(vprobe_n)
-  let ti = -iy / (iy + 1)
-  let tv = {$tv_run}.tv
-  alter @iprobe_p[acmag] = 0
-  alter @iprobe_n[acmag] = 0
-
-  let t = (tv * ti - 1) / (tv + ti + 2)
-  let tmag = mag(t)
-  let tphase = 180 / pi * cph(t)
-  set wr_singlescale
-  set wr_vecnames
-  wrdata loop_{$state}.txt tmag tphase
-  let t0_db = db(tmag[0])
-  let peak_db = db(vecmax(tmag))
-  if vecmax(tmag) > 1
-    let ugf = -1
-    let phase_ugf = 1e9
-    meas ac ugf when tmag=1 fall=1
-    meas ac phase_ugf find tphase at=$&ugf
-    let pm = 180 + phase_ugf
-    let ugf_mhz = 1e-6 * ugf
-    echo "pm_{$state}_deg = $&pm"
-    echo "ugf_{$state}_mhz = $&ugf_mhz"
-    if (ugf < 0) or (pm > 180) or (pm < -180)
-      let bad = bad + 1
+* differential loop, then common mode; the probes are driven in antiphase, then in phase
+  let mode = 0
+  while mode < 2
+    if mode = 0
+      let sign = -1
+      set loop = ""
+    else
+      let sign = 1
+      set loop = "cm_"
     end
-    if pm < pm_worst
-      let pm_worst = pm
-    end
-  else
 
-* the outputs are shorted in reset, so a loop gain below unity there is a result, not a failure
-    echo "peak_{$state}_db = $&peak_db"
-    if k < 3
-      let bad = bad + 1
+* voltage injection in series with the OTA outputs: tv is the returned over the driving voltage
+    alter @vprobe_p[acmag] = 0.5
+    alter @vprobe_n[acmag] = 0.5 * sign
+    ac dec 20 1k 3g
+    let tv = -(v(otap) + sign * v(otan)) / (v(x1pc) + sign * v(x1nc))
+    set tv_run = "$curplot"
+    alter @vprobe_p[acmag] = 0
+    alter @vprobe_n[acmag] = 0
+
+* current injection into x1: ti is the current from the OTA over the current into the load.
+* The cell takes the same current in the differential pass only, because a common-mode current
+* into the cell reaches the copy through the shared bias and vcm, and moved its margin in reset
+    alter @iprobe_p[acmag] = 0.5
+    alter @iprobe_n[acmag] = 0.5 * sign
+    if mode = 0
+      alter @icell_p[acmag] = 0.5
+      alter @icell_n[acmag] = -0.5
     end
+    ac dec 20 1k 3g
+    let iy = i(vprobe_p) + sign * i(vprobe_n)
+    let ti = -iy / (iy + 1)
+    let tv = {$tv_run}.tv
+    alter @iprobe_p[acmag] = 0
+    alter @iprobe_n[acmag] = 0
+    alter @icell_p[acmag] = 0
+    alter @icell_n[acmag] = 0
+
+* copy against cell: with the voltage probe at zero the copy is the cell, so both must answer
+* the same current alike
+    if mode = 0
+      let hcell = v(x1p) - v(x1n)
+      let hcopy = v(x1pc) - v(x1nc)
+      let copy_error = 100 * vecmax(mag(hcopy - hcell) / (mag(hcell) + 1e-3 * vecmax(mag(hcell))))
+      echo "copy_error_{$state}_pct = $&copy_error"
+      if copy_error > copy_worst
+        let copy_worst = copy_error
+      end
+    end
+
+    let t = (tv * ti - 1) / (tv + ti + 2)
+    let tmag = mag(t)
+    let tphase = 180 / pi * cph(t)
+    wrdata loop_{$loop}{$state}.txt tmag tphase
+    let t0_db = db(tmag[0])
+    let peak_db = db(vecmax(tmag))
+    if vecmax(tmag) > 1
+      let ugf = -1
+      let phase_ugf = 1e9
+      meas ac ugf when tmag=1 fall=1
+      meas ac phase_ugf find tphase at=$&ugf
+      let pm = 180 + phase_ugf
+      let ugf_mhz = 1e-6 * ugf
+      echo "pm_{$loop}{$state}_deg = $&pm"
+      echo "ugf_{$loop}{$state}_mhz = $&ugf_mhz"
+      if (ugf < 0) or (pm > 180) or (pm < -180)
+        let bad = bad + 1
+      end
+      if pm < pm_worst
+        let pm_worst = pm
+      end
+    else
+
+* the outputs are shorted in reset, so a differential loop gain below unity there is a result;
+* the common-mode loop is the only one that int1 has in reset and must cross unity in every state
+      echo "peak_{$loop}{$state}_db = $&peak_db"
+      if (k < 3) or (mode = 1)
+        let bad = bad + 1
+      end
+    end
+    echo "t0_{$loop}{$state}_db = $&t0_db"
+    let mode = mode + 1
   end
-  echo "t0_{$state}_db = $&t0_db"
   let k = k + 1
 end
 
-* the copy must follow the cell within 1 % of the response up to 1 GHz
+* the copy must follow the cell within 1 % of the response over the whole sweep
 echo "copy_error_pct = $&copy_worst"
 echo "cmfb_ref_mv = $&cmfb_ref"
 if copy_worst > 1

@@ -83,13 +83,12 @@ and model_match compares the model with the transistor modulator.
 
 .. include:: datasheet_rows.rst
 
-Every row is met at every corner that it covers, with two exceptions that
-gate nothing. The stretch row offset printed no value in 29 of its 30
+Every row is met at every corner that it covers, with one exception that
+gates nothing. The stretch row offset printed no value in 29 of its 30
 mismatch samples with int1 extracted, because the bench's own check saw the
 output common mode move by 11 mV during its measured clocks (doc/failures.rst,
 Offset samples with int1 extracted). On the schematic of int1 it read
-2.006 mV at three sigma. The planted fault dac_gate_pmos_off no longer reaches
-the simulated int1 and is listed as a miss in signoff/pending.
+2.006 mV at three sigma.
 
 Model
 -----

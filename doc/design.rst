@@ -105,8 +105,13 @@ The loop of OTA1 closes inside int1, so ota1_loop probes a copy of the
 simulated int1 in which scripts/ota1_loop.tcl moves the drains of the output
 cascodes (the outputs of int1_ota on the schematic) from x1p and x1n to
 ports of their own. The probe then measures the schematic or the extracted
-layout, whichever the configuration simulates, and the closed-loop response
-of the copy must agree with that of the cell within 1 % up to 1 GHz.
+layout, whichever the configuration simulates. The probes are driven in
+antiphase for the differential loop and in phase for the common-mode loop,
+which the switched-capacitor CMFB closes. In reset the shorted outputs leave
+the differential loop below unity, so the common-mode loop is then the only
+loop of int1. ota1_pm takes the lower margin of both loops in phi1, phi2 and
+reset. In the differential pass the cell takes the same current as the copy,
+and the two responses must agree within 1 % from 1 kHz to 3 GHz.
 
 The wells of the input pair are tied to avdd, not to the tail. With the wells
 on the tail, the summing node fell by about 0.44 V at the start of the kick,
@@ -473,12 +478,12 @@ ota1_dc            4     2.5               10.0            four crossing corners
 int1_step          4     1.0               4.0             four crossing corners, 0.9 to 1.0
 cmp_decide         4     1.3               5.2             four crossing corners, 0.8 to 1.3
 clkgen_phases      4     0.75              3.0             four crossing corners, 0.66 to 0.73
-ota1_loop          4     0.6               2.4             tt_3v3_27c
+ota1_loop          4     1.0               4.0             four corners, 0.81 to 1.00
 ota2_loop          4     0.5               2.0             four crossing corners, 0.33 to 0.49
 mod_idd            1     2.1               2.1             tt_3v3_27c
 noise              4     0.1               0.4             tt_3v3_27c at 105 C
 bias_op            4     0.04              0.2             four crossing corners
-fault (int1)       4     1.0               4.0             reruns int1_step at every corner
+fault (int1)       4     1.0               4.2             int1_step at every corner, rebuild 0.2
 model_sndr         4     6.8               27              tt_3v3_27c, block benches 4.7, model 2.1
 model_match        4     97.6              390             ss_3v0_m40c, five transistor runs and the block benches
 fault (int2)       4     6.8               27              reruns model_sndr at every corner

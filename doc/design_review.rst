@@ -9,7 +9,8 @@ been made. The first landed design was reviewed the same way (R7 to R11).
 The ramp clock generator that replaced its rhigh delays was given to one more
 reviewer who had no part in it and got only the specification and the changed
 design (C1 and C2). That reviewer found no fault in the circuit and two in its
-testbench.
+testbench. R15 and R16 close two gaps in the verification of the drawn
+int1.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +203,38 @@ testbench.
      - clkgen_phases at every corner
      - at most 0.006 V; the review also found no overlap with the bias
        reference delayed to 3 to 7 us at ss, 3.0 V, -40 C
+   * - R15
+     - ota1_loop drove its probes in antiphase alone, so the common-mode loop
+       that the switched-capacitor CMFB closes was never measured, although
+       in reset, where the shorted outputs hold the differential loop below
+       unity, it is the only loop of int1
+     - measurement unproven
+     - ota1_loop drives the probes in phase as well, as ota2_loop does,
+       prints the common-mode margin of each state (pm_cm_phi1_deg and so
+       on) and takes pm_deg as the lower margin of both loops in phi1, phi2
+       and reset; the copy is checked in the differential current injection,
+       which the cell takes too, instead of in a run of its own
+     - ota1_loop at every corner
+     - common mode 88.50 to 98.71 degrees, lowest in phi1 at the ss corners
+       and 95.2 to 98.7 degrees in reset; the differential loop in phi1
+       still binds (81.87 degrees at ff_3v6_m40c), so pm_deg is unchanged;
+       a run costs 0.81 CPU minutes at tt_3v3_27c against 0.61 before, and
+       at most 1.00 at the other corners (ota1_loop, int1 extracted, four
+       corners)
+   * - R16
+     - the planted fault dac_gate_pmos_off tied the PMOS gate of the DAC
+       switch x8 to avdd in the schematic of int1 alone, which the modulator
+       benches no longer simulate since int1 is drawn and extracted, so no
+       check caught it and it stood as a miss in signoff/pending
+     - blocks faults
+     - the patch makes the same slip in xschem/int1.sch and
+       layout/int1.tcl, so LVS still matches and the extracted int1 carries
+       it; the fault's build remakes the netlists, the layout and the merged
+       extraction, and the row left signoff/pending
+     - the fault dac_gate_pmos_off (int1_settling, settle_ns at most 250 ns),
+       LVS of signoff/int1.toml with the patch
+     - settle_ns 282.0 ns at ss_3v0_105c and 443.7 ns at ss_3v0_m40c, so
+       int1_settling fails (155.5 ns at tt_3v3_27c, 129.6 ns at
+       ff_3v6_m40c); signoff/int1.toml passes with the patch, LVS included;
+       about 4.2 CPU minutes with the rebuild (int1_step, patched int1
+       extracted, four corners)

@@ -569,6 +569,15 @@ Planted fault after int1 was drawn
   circuit slip in a block that is not drawn (cmp_inputs_swapped, caught by
   cmp_decide) stands beside it.
 
+  The net names were lost because the slip sat in the drawing alone. The
+  patch now makes the same slip in xschem/int1.sch and layout/int1.tcl, and
+  the fault's build remakes the netlists, the layout and the merged
+  extraction. LVS of signoff/int1.toml matches with the patch, and int1_step
+  on the patched extracted int1 reads 282.0 ns at ss_3v0_105c and 443.7 ns at
+  ss_3v0_m40c against 250 ns (155.5 ns at tt_3v3_27c and 129.6 ns at
+  ff_3v6_m40c), so int1_settling catches it and the fault left
+  signoff/pending.
+
 Coupling between the spines of int1
   The first extraction of int1 had its Metal4 spines side by side at 0.8 um
   pitch over the whole height of the block, so neighbouring nets coupled by up
@@ -659,6 +668,15 @@ Benches that named schematic internals
   startup read the OTA1 tail two levels down (xdut.xint1.x1.tail), a path
   that signoff does not map to the extracted names; the tail headroom is now
   read in int1_step, where int1 is the instance under test.
+
+Common-mode current into the cell of ota1_loop
+  The first common-mode pass of ota1_loop drove the cell with the probe's
+  current as well, to check the copy in both loops without a run of its own.
+  The cell's common-mode current reached the copy through the bias lines and
+  vcm that both share, and moved the copy's common-mode margin in reset from
+  96.5 to 94.5 degrees (tt_3v3_27c, int1 extracted). The cell now takes the
+  current in the differential pass alone, where the two sides cancel on the
+  shared nodes.
 
 Model
 -----

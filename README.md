@@ -65,8 +65,10 @@ and the integrator waveforms (at least 0.5 V from either rail, each int1
 output within the +-0.7 V over which ota1_dc measures its gain). The
 waveforms stay at least 1.083 V from either rail and each int1 output within
 0.424 V of vcm. Items not met are listed with their reasons in
-signoff/pending, which CI prints: the planted fault dac_gate_pmos_off, whose
-patch no longer reaches the extracted int1.
+signoff/pending, which CI prints. The list is empty since the planted fault
+dac_gate_pmos_off makes its slip in the schematic and the drawing of int1
+alike, so it passes LVS and reaches the extracted int1, where int1_settling
+catches it at the ss corners.
 
 The whole-modulator runs place 100 pF between avdd and avss at the pins of
 the IP, which the datasheet asks for. Without it the run at ss_3v0_m40c,
