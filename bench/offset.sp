@@ -5,17 +5,21 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
-* time-step grid of the whole-modulator benches, over the bias start-up and every clock edge
-.param ramp_grid=245
+* time-step grid of the whole-modulator benches at every clock edge. The supply is not ramped here, and
+* the 3 ns grid over the bias start-up took about a quarter of the Newton iterations, so it covers t = 0 only
+.param ramp_grid=1
 .include bench/timestep_grid.inc
 
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
 * the clock starts at 2.5 us, once the bias is up, and rises every microsecond after; reset falls in phi1
-* of the fourth clock. Clock edges set the cost of this bench, so the bias starts up without them
+* of the fifth clock. Clock edges set the cost of this bench, so the bias starts up without them
 vclk clk_drive 0 pulse(0 {vdd} 2.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
-vrst rst_drive 0 pwl(0 {vdd} 5.7u {vdd} 5.702u 0)
+
+* reset covers four clocks, since the extracted int1 leaves the bias start-up with its output common
+* mode about 0.5 V high and its CMFB removes only about three quarters of the error a clock
+vrst rst_drive 0 pwl(0 {vdd} 6.7u {vdd} 6.702u 0)
 rrst rst_drive rst 1k
 
 xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
@@ -35,7 +39,7 @@ rvcm vcm_drive vcm 1k
 * the decision is +1 through reset and the first clock after it, as the comparator forces it, and
 * alternates after that, so the references cancel over each pair of clocks and x1 drifts by a1 times
 * the offset per clock. The selects are p2d gated by it, with the complements from the supply
-vdecision decision 0 pwl(0 1 6.7u 1 6.702u 0 7.7u 0 7.702u 1 8.7u 1 8.702u 0)
+vdecision decision 0 pwl(0 1 7.7u 1 7.702u 0 8.7u 0 8.702u 1 9.7u 1 9.702u 0)
 bfbp fbp_drive 0 v = v(p2d) * v(decision)
 bfbpb fbpb_drive 0 v = v(avdd) - v(p2d) * v(decision)
 bfbn fbn_drive 0 v = v(p2d) * (1 - v(decision))
@@ -63,9 +67,10 @@ set num_threads=1
 save v(x1p) v(x1n) v(avdd) v(vcmi) v(vbcm) v(vcm)
 
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
-tran 5n 8.05u 0 20n uic
+tran 5n 9.05u 0 20n uic
 
-* x1 at the end of each phi1, from the first after reset to 4 clocks later
+* x1 at the end of each phi1, from the first after reset to two clocks later
+let t_first = 6.97e-6
 let vout = v(x1p) - v(x1n)
 let common = (v(x1p) + v(x1n)) / 2
 let clocks = 2
@@ -78,7 +83,7 @@ let step_max = 0
 let x1_last = 0
 let k = 0
 while k <= clocks
-  let t_sample = 5.97e-6 + k * 1e-6
+  let t_sample = t_first + k * 1e-6
   meas tran x1_k find vout at=$&t_sample
   if k = 0
     let x1_start = x1_k
@@ -102,15 +107,15 @@ if (step_min < 0.2) or (step_max > 0.3)
   let bad = bad + 1
 end
 
-* bias settled before the first sample. The output common mode may still move by a few millivolts,
-* since reset releases the shorted outputs at the first sample; a move of that size reaches x1 only
-* through mismatch, far below the offsets measured here
-let t_end = 5.97e-6 + clocks * 1e-6
-meas tran vcmi_start find v(vcmi) at=5.97e-6
+* bias settled before the first sample. The output common mode may still move by a few millivolts in
+* the tail of its start-up; a move of that size reaches x1 only through mismatch, far below the offsets
+* measured here
+let t_end = t_first + clocks * 1e-6
+meas tran vcmi_start find v(vcmi) at=$&t_first
 meas tran vcmi_end find v(vcmi) at=$&t_end
-meas tran vbcm_start find v(vbcm) at=5.97e-6
+meas tran vbcm_start find v(vbcm) at=$&t_first
 meas tran vbcm_end find v(vbcm) at=$&t_end
-meas tran cm_start find common at=5.97e-6
+meas tran cm_start find common at=$&t_first
 meas tran cm_end find common at=$&t_end
 let settle_mv = 1000 * max(abs(vcmi_end - vcmi_start), abs(vbcm_end - vbcm_start))
 let cm_move_mv = 1000 * abs(cm_end - cm_start)

@@ -207,6 +207,13 @@ switches               nmos 10u / pmos 20u, l=0.45u                        Ron C
 Cs1, Cf1               8 and 32 units of 150 fF per side                   a1 = 0.25, kT/C
 =====================  ==================================================  ==============================================
 
+On the extracted int1 the CMFB nets carry 193 fF (cmc) and 123 to 130 fF
+(each plate of Cr) of wiring capacitance to avss. A run that starts from zero
+then leaves the bias start-up with the output common mode 0.46 V above its
+final level at the end of the first phi1, against 0.18 V on the schematic, and
+the error falls 2.8 to 4.5 times a clock (offset deck, tt_3v3_27c). mod_dc
+holds reset for ten clocks and offset for four.
+
 int2 uses the OTA1 topology at a fifth of its current. Where units share all
 their terminals they are drawn as one device of the summed width, because each
 device costs simulation time in the whole-modulator runs.
@@ -467,7 +474,7 @@ bench              runs  CPU min per run   CPU min in all  timed at
 =================  ====  ================  ==============  =====================================
 mod_dc             12    14.4              173             +0.7 FS, tt_3v3_27c 13.9, ss_3v0_m40c 14.4
 startup            7     2.8               19.6            four crossing corners, 2.5 to 2.8
-offset             30    0.63              18.8            tt_3v3_27c, 30 samples in one signoff sim
+offset             30    0.56              16.7            tt_3v3_27c, 30 samples in one signoff sim
 cmp_offset         10    1.0               10.0            tt_3v3_27c, 10 samples in one signoff sim
 ota1_dc            4     2.5               10.0            four crossing corners, 2.0 to 2.5
 int1_step          4     1.0               4.0             four crossing corners, 0.9 to 1.0
@@ -485,10 +492,11 @@ fault (int2)       4     6.8               27              reruns model_sndr at 
 total in CI                                about 700
 =================  ====  ================  ==============  =====================================
 
-model_sndr and model_match were timed with ``signoff sim`` at one corner, on
-the extracted int1. model_match ran beside three mod_dc runs on eight
-threads, and each of its transistor runs took about 18 CPU minutes instead of
-14, as runs that share the machine's cores and caches run slower.
+model_sndr, model_match and offset were timed with ``signoff sim`` at one
+corner, on the extracted int1. offset ran at a load average of 8 to 12 on
+eight threads. model_match ran beside three mod_dc runs on eight threads, and
+each of its transistor runs took about 18 CPU minutes instead of 14, as runs
+that share the machine's cores and caches run slower.
 
 The whole `make check` of .ci/run on a clean clone, with int1 extracted and
 the model benches in, took 708.9 CPU minutes and 1 hour 37 minutes on eight

@@ -646,6 +646,46 @@ Offset samples with int1 extracted
   by the time the bench measures; the other samples were not read. The row is a stretch row and gates
   nothing, and it is written down as not measured in the README.
 
+Offset common mode still settling from the start-up
+  The 11 mV move of the output common mode in offset is the tail of the
+  start-up, not a disturbance from reset. Read at the end of every phi1
+  (tt_3v3_27c, no mismatch, scratch copies of the offset deck run past 8 us),
+  the common mode of the extracted int1 stood 460, 165, 48, 11 and 2.5 mV
+  above its final level at 2.97 to 6.97 us. It fell 2.8 to 4.5 times a clock,
+  at the same pace before and after rst fell at 5.7 us. The schematic stood
+  181 and 33 mV above at 2.97 and 3.97 us and about 2 mV from 4.97 us on.
+  Mismatch sample 1 gave the same course on both netlists (1.503 V at 5.97 us
+  and 1.492 V at 7.97 us extracted, 1.492 V at both on the schematic). vcmi
+  follows the same tail, because reset ties the summing nodes and so Cf1 to
+  it, which is why the bias check read 5.07 mV.
+
+  The cause is the wiring capacitance of the CMFB nets to avss in the
+  extracted netlist, 193 fF on cmc and 123 to 130 fF on each plate of Cr,
+  against Cc = 150 fF. The run starts from zero (uic), so cmc holds no charge
+  when the bias comes up, and the more capacitance cmc has to avss, the
+  further above vcm that places the outputs. With these five capacitors
+  removed from a scratch copy of the extracted netlist, the common mode moved
+  by 1.5 mV over the measured clocks, close to the 1.0 mV of the schematic,
+  and vcmi by 1.3 mV. With only the one on cmc removed, the common mode moved
+  by 3.3 mV.
+
+  offset now holds reset for four clocks instead of three (rst falls at
+  6.7 us) and measures at 6.97, 7.97 and 8.97 us. The common mode then moves by
+  1.7 to 3.0 mV and the bias by 2.4 to 2.7 mV over the measured clocks. One
+  more clock of reset brought the move to 0.17 and 0.29 mV and changed vos_mv
+  by 9 and 11 uV in samples 1 and 2, so the remaining tail does not reach the
+  figure. The extra clock is paid for by dropping the 3 ns grid over the bias
+  start-up (ramp_grid=1), which took about a quarter of the Newton iterations
+  in a bench whose supply is not ramped. Sample 1 then takes 24968 iterations
+  against 30737 before. On the schematic, samples 1 and 2 read -0.0508 and
+  -0.3642 mV against -0.0522 and -0.3657 mV with the old timing.
+
+  All 30 samples now print vos_mv with int1 extracted (signoff sim of offset,
+  tt_3v3_27c, 30 samples, build/signoff/offset_run). The mean is 0.138 mV and
+  the standard deviation 0.601 mV, so the row reads 1.940 mV at three sigma
+  against 2 mV. The run took 16.7 CPU minutes on a machine with a load of 8 to
+  12, over the 15 CPU minutes allowed for the bench.
+
 Benches that named schematic internals
   Once the models configuration named the int1 layout, three benches broke
   on names that only the schematic has. ota1_loop built its probe copy from
