@@ -2,7 +2,7 @@
 # merge_parallel.tcl IN OUT: the extracted int1 with its parallel transistor pieces merged
 #
 # Magic extracts every finger group of the drawing as a device of its own, so the
-# extracted int1 holds 334 PSP instances where the schematic holds 59, and the
+# extracted int1 holds 334 PSP instances where the schematic holds 55, and the
 # whole-modulator runs cost about three times as much. Pieces with the same model,
 # length, gate, bulk and channel nets are joined into one device of their summed
 # width and finger count, with their junction areas and perimeters summed. Dummies

@@ -87,8 +87,8 @@ doc/design.rst.
 
 int1 is drawn in Magic from layout/int1.tcl (`make layout`) and signed off
 alone by `signoff run signoff/int1.toml`: no error in the PDK's KLayout DRC
-deck, an LVS match of 141 devices and 29 ports, and 5.8 pF of extracted
-wiring capacitance over 389 um x 555 um. doc/layout.rst describes the
+deck, an LVS match of 141 devices and 29 ports, and 6.93 pF of extracted
+wiring capacitance over 425.1 um x 555.5 um. doc/layout.rst describes the
 floorplan.
 
 ![int1 layout](doc/int1_layout.png)
