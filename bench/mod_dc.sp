@@ -14,9 +14,6 @@ mod_dc whole modulator, 8 clocks of reset then 256 clocks at a DC input
 * off the clock edges, where its corner once stalled the time step
 vsupply supply 0 pwl(0 0 2.2u {vdd})
 rsupply supply avdd 1
-* decoupling at the pins, as the datasheet asks; without it the run at ss_3v0_m40c, 0 FS
-* stopped on avdd where the comparator decides a tie of x2
-cdecouple avdd avss 100p
 vground avss 0 0
 
 * signal, references and common mode through 1 kOhm
@@ -35,6 +32,7 @@ rvcm vcm_drive vcm 1k
 iref 0 ibias pwl(0 0 2.2u 5u)
 
 .param ramp_grid=245
+.param grid_start=0.5005u
 .include bench/timestep_grid.inc
 
 * clock rises at 0.5 us and every microsecond after; reset falls in phi1,

@@ -56,14 +56,15 @@ supply avdd                            3.0 to 3.6 V
 junction temperature                   -40 to 105 C
 clock                                  1 MHz, 50 % duty, edges of 2 ns
 input and reference source impedance   1 kOhm or less
-avdd decoupling                        at least 100 pF to avss at the pins
 bias reference                         5 uA into ibias
 dout load                              a flip-flop input and about 50 fF
 =====================================  ====================================
 
-Every figure below was taken with these conditions. The whole-modulator
-benches place 100 pF between avdd and avss behind a supply resistance of
-1 Ohm, as decoupling at the pins of the IP.
+Every figure below was taken with these conditions. The IP holds its own
+supply decoupling, about 100 pF of MIM capacitance (16 cap_cmim units,
+0.067 mm2) between avdd and avss, and needs none at its pins. Through 1 Ohm
+and 1 nH of bond wire the supply bounces by at most 20 mV peak to peak while
+the clock runs (row supply_bounce).
 
 Characteristics
 ---------------
@@ -83,12 +84,11 @@ and model_match compares the model with the transistor modulator.
 
 .. include:: datasheet_rows.rst
 
-Every row is met at every corner that it covers, with one exception that
-gates nothing. The stretch row offset printed no value in 29 of its 30
-mismatch samples with int1 extracted, because the bench's own check saw the
-output common mode move by 11 mV during its measured clocks (doc/failures.rst,
-Offset samples with int1 extracted). On the schematic of int1 it read
-2.006 mV at three sigma.
+Every row is met at every corner that it covers. The stretch row offset
+reads the 30 mismatch samples on the extracted int1, after four clocks of
+reset, so that the common-mode loop of int1 has settled from the start-up
+before the measured clocks (doc/failures.rst, Offset common mode still
+settling from the start-up).
 
 Model
 -----

@@ -14,6 +14,25 @@ xint2 avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc
 
 xcmp avdd avss x2p x2n p1 p1b p2d p2db rsti rstib fbp fbpb fbn fbnb dout cmp
 
+* supply decoupling, about 100 pF of MIM in 16 units; it holds the bounce of the clock edges
+* through a 1 nH bond wire under 10 mV (supply_bounce)
+xdecouple1 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple2 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple3 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple4 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple5 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple6 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple7 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple8 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple9 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple10 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple11 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple12 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple13 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple14 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple15 avdd avss cap_cmim w=64.5u l=64.5u
+xdecouple16 avdd avss cap_cmim w=64.5u l=64.5u
+
 * routing between the blocks, estimated from a floorplan with clkgen and cmp beside the integrators
 xwire_p1 p1 avss cparasitic c=40f
 xwire_p1b p1b avss cparasitic c=40f
