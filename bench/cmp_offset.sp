@@ -20,6 +20,7 @@ xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
 * short steps after every clock edge, as in the whole-modulator benches
 .param ramp_grid=1
+.param grid_start=0.5005u
 .include bench/timestep_grid.inc
 
 * the rest of each phase line: switch gates of int1 and int2 with wiring

@@ -8,6 +8,7 @@ iref 0 ibias 5u
 
 * time-step grid of the whole-modulator benches, over the bias start-up and every clock edge
 .param ramp_grid=245
+.param grid_start=0.5005u
 .include bench/timestep_grid.inc
 
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias

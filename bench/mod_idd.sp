@@ -28,6 +28,7 @@ rvcm vcm_drive vcm 1k
 iref 0 ibias pwl(0 0 2.2u 5u)
 
 .param ramp_grid=245
+.param grid_start=0.5005u
 .include bench/timestep_grid.inc
 
 vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)

@@ -8,6 +8,7 @@ iref 0 ibias 5u
 * time-step grid of the whole-modulator benches at every clock edge. The supply is not ramped here, and
 * the 3 ns grid over the bias start-up took about a quarter of the Newton iterations, so it covers t = 0 only
 .param ramp_grid=1
+.param grid_start=2.5005u
 .include bench/timestep_grid.inc
 
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias

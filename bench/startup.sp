@@ -12,6 +12,7 @@ vground avss 0 0
 iref 0 ibias pwl(0 0 10u 5u)
 
 .param ramp_grid=880
+.param grid_start=0.5005u
 .include bench/timestep_grid.inc
 
 vinp inp_drive 0 1.5

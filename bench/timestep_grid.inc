@@ -9,11 +9,11 @@
 * grid is offset by 0.5 ns from the clock corners, because two breakpoints a
 * rounding error apart force a step far below what the matrix can resolve.
 * Nothing but its own resistor loads it. ramp_grid sets how many 12 ns periods of
-* the ramp grid run from t = 0.
+* the ramp grid run from t = 0, and grid_start the first clock edge plus 0.5 ns.
 vgrid grid 0 pwl(0 0 1.5n 1m 3n 0 5n 1m 5.75n 0 6.5n 1m 7.25n 0 8n 1m 8.75n 0 9.5n 1m
 + 12.5n 0 15n 1m 17n 0 17.75n 1m 18.5n 0 19.25n 1m 20n 0 20.75n 1m 21.5n 0 22.25n 1m
 + 23n 0 23.75n 1m 24.5n 0 27.5n 1m 30n 0 33n 1m 36n 0 39n 1m 42n 0 45n 1m 55n 0 70n 1m
-+ 500n 0 r=0) td=0.5005u
++ 500n 0 r=0) td={grid_start}
 rgrid grid 0 1k
 vgridup gridup 0 pulse(0 1m 0 3n 3n 3n 12n {ramp_grid})
 rgridup gridup 0 1k
