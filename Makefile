@@ -18,7 +18,12 @@ CROSSINGS := ss_3v6_m40c ff_3v0_105c ss_bcs_3v0_105c ff_wcs_3v6_m40c
 CROSSING_BENCHES := clkgen_phases cmp_decide bias_op int1_step ota1_dc ota2_loop startup
 CROSSING_INPUTS := -0.35 0.7
 
-.PHONY: all netlists layout extracted layout-png plots model-long datasheet run test check crossings clean
+comma := ,
+RANGE_CORNERS := tt_3v3_27c,ss_3v0_105c,ss_3v0_m40c,ff_3v6_m40c,$(subst $() ,$(comma),$(CROSSINGS))
+RANGE_INPUTS := -0.8,-0.7,-0.6,-0.5,-0.4,-0.3,-0.2,-0.1,0.0,0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8
+RANGE_JOBS ?= 8
+
+.PHONY: all netlists layout extracted layout-png plots model-long datasheet run test check crossings range clean
 
 all: netlists
 
@@ -99,6 +104,15 @@ crossings: netlists
 	    cat build/crossings/mod_dc_$${vin}_$$corner.log; \
 	  done; \
 	done
+
+# mod_dc over the whole input range at the corners and the crossings, outside CI; a run that
+# stops is kept as a row of the table, so signoff's own exit status is not the result
+range: netlists extracted
+	@mkdir -p build
+	-signoff sim crossings/crossings.toml mod_dc --corner $(RANGE_CORNERS) --at vin=$(RANGE_INPUTS) \
+	  --samples 0 -j $(RANGE_JOBS) --out build/signoff/range > build/range.log 2>&1
+	tclsh scripts/range.tcl build/signoff/range/spec/mod_dc > build/range.rst
+	cat build/range.rst
 
 # records too long for CI, on the model with the parameters that the last sign-off run kept
 model-long:

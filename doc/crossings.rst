@@ -73,3 +73,14 @@ settled states at most 1.0 V, and at least 0.5 V from either rail. The CPU
 times were taken with GNU time while up to seven other simulations shared
 the machine.
 
+
+Whole input range
+-----------------
+
+``make range`` runs mod_dc at every input from -0.8 to +0.8 FS in steps of
+0.1 FS at the four corners of the specification and the four crossing
+corners, 136 records in one ``signoff sim`` of crossings/crossings.toml, and
+writes their table to build/range.rst (scripts/range.tcl). A run that stops
+keeps its row with the time of the stop. At 13 CPU minutes a record the
+sweep needs about 30 CPU hours, so it has not been run, and no figure of it
+is given here.
