@@ -497,6 +497,55 @@ fault (int2)       4     6.8               27              reruns model_sndr at 
 total in CI                                about 700
 =================  ====  ================  ==============  =====================================
 
+Each 256-clock record was profiled from a copy of the run.sp that signoff
+writes for mod_dc, with ``rusage all`` after its tran line, under GNU time.
+Time points, iterations and rejected points do not depend on the load of the
+machine. The CPU times were taken with five to ten other simulations on the
+eight cores, so they are upper bounds for a run alone.
+
+=========================  ===============  ===============
+record (int1 extracted)    tt_3v3_27c       ss_3v0_m40c
+                           +0.7 FS          0 FS
+=========================  ===============  ===============
+CPU time                   13.2 min         12.8 min
+circuit equations          2114             2114
+time points                165,593          163,775
+of them rejected           21,403           21,254
+accepted points a clock    539              533
+Newton iterations          536,641          537,813
+iterations a point         3.24             3.28
+device load                76 %             76 %
+LU factorisation           17 %             17 %
+=========================  ===============  ===============
+
+The changes tried against this cost were compared on the first 30.5 us of
+the same deck at tt_3v3_27c, +0.7 FS, and then at the other corners. They are
+recorded with their stops in doc/failures.rst. None was kept, so the record
+costs what the table gives.
+
+===============================================  ===========  ==========  =====  ==========================================
+deck                                             time points  iterations  CPU s  outcome
+===============================================  ===========  ==========  =====  ==========================================
+landed (ramp clkgen, breakpoint grid)            21,931       66,857      100    completed
+KLU                                              21,933       66,862      87     records at ss_3v0_m40c, +-0.35 FS stopped
+KLU, grid without its tail                       20,030       62,659             -0.35 FS at ss_3v0_m40c stopped
+KLU, grid without its tail, 50 ns step limit     19,388       61,393             0 FS at ss_3v0_m40c stopped
+no grid                                                                          stopped at 1.73 us
+supply-ramp grid alone                                                           stopped at 4.02 us
+inverter-chain clkgen, no grid                   14,129       55,398      88     stopped at ss_3v0_105c and ff_3v6_m40c
+chain clkgen, smooth step limit                  19,365       64,813      113    stopped at ff_3v6_m40c
+ideal phases, grid (diagnostic)                  20,474       55,336      60     completed
+ideal phases, no grid (diagnostic)               9,285        30,537      35     completed
+===============================================  ===========  ==========  =====  ==========================================
+
+CPU seconds are left out where the runs shared the machine with more than
+eight others. With ideal phases and no grid the rest of the circuit costs
+about 5 CPU minutes a record, so the grid and the clock generator make up
+about 60 % of the cost. Every Newton failure ends a run, because the OSDI
+devices restart a shorter step from the failed iterate, and each change of
+the numerics moved the instants where a longer step crosses a switching
+edge.
+
 model_sndr, model_match and offset were timed with ``signoff sim`` at one
 corner, on the extracted int1. offset ran at a load average of 8 to 12 on
 eight threads. model_match ran beside three mod_dc runs on eight threads, and

@@ -9,8 +9,8 @@ been made. The first landed design was reviewed the same way (R7 to R11).
 The ramp clock generator that replaced its rhigh delays was given to one more
 reviewer who had no part in it and got only the specification and the changed
 design (C1 and C2). That reviewer found no fault in the circuit and two in its
-testbench. R15 and R16 close two gaps in the verification of the drawn
-int1.
+testbench. R12 to R16 came from a fresh review of the built design. R15 and
+R16 close two gaps in the verification of the drawn int1.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +203,46 @@ int1.
      - clkgen_phases at every corner
      - at most 0.006 V; the review also found no overlap with the bias
        reference delayed to 3 to 7 us at ss, 3.0 V, -40 C
+   * - R12
+     - mod_dc carried an ideal 100 pF across avdd and avss that the zero-input
+       tie and the +0.35 FS start-up at ss_3v0_m40c needed to complete, and
+       the datasheet asked users for it, while mod_idd, startup, int1_step
+       and ota1_dc had none; the figures were taken with a part that the IP
+       did not contain
+     - figures not those of the IP
+     - the decoupling is part of the top, 16 cap_cmim units of 64.5 um x
+       64.5 um (about 100 pF, 0.067 mm2) in spice/mahsigma.spice, so every
+       bench that holds the top carries it; mod_dc no longer adds its own;
+       the size was set from a supply-bounce run through 1 Ohm and 1 nH,
+       and the row supply_bounce holds the bounce within 20 mV; the block
+       benches feed their blocks from their own supply, as before
+     - supply_bounce at every corner, mod_dc, model_match, mod_idd and
+       startup
+     - RESULT_R12
+   * - R13
+     - one 256-clock record costs 13 to 14 CPU minutes and the 32 records
+       make up about 80 % of CI, so `make check` took 683.6 CPU minutes and
+       95 minutes on eight threads
+     - CI over its time
+     - profiled (CPU budget of the design page); three attempts recorded
+       in doc/failures.rst: an inverter-chain clkgen without the breakpoint
+       grid, a smooth step limit in place of the grid, and the grid trimmed
+       with KLU and a longer step limit; each stopped records that the
+       landed deck completes, so none was kept
+     - the profile of mod_dc at tt_3v3_27c, +0.7 FS and ss_3v0_m40c, 0 FS,
+       and the CI run
+     - RESULT_R13
+   * - R14
+     - the model leaves every mechanism but noise ideal, so the sndr row
+       restates the noise row and the -97 dBc budget for distortion and
+       settling is not measured
+     - row unproven
+     - carried to the decimator work, where the model's figures are used
+       next: OTA1's gain as a function of its state, int2's swing, slew and
+       kick, the comparator's offset from a mismatch sample and the model's
+       THD at -3 dBFS
+     - none yet
+     - not repaired here; the datasheet says what the model leaves out
    * - R15
      - ota1_loop drove its probes in antiphase alone, so the common-mode loop
        that the switched-capacitor CMFB closes was never measured, although

@@ -718,6 +718,76 @@ Common-mode current into the cell of ota1_loop
   current in the differential pass alone, where the two sides cancel on the
   shared nodes.
 
+Cost of the 256-clock record, three more attempts
+  One record takes 13.2 CPU minutes at tt_3v3_27c, +0.7 FS and 12.8 at
+  ss_3v0_m40c, 0 FS (profile table in the CPU budget of the design page),
+  against 5 aimed at. Each attempt was compared first on the first 30.5 us of
+  mod_dc at tt_3v3_27c, +0.7 FS (landed deck: 21,931 time points, 66,857
+  Newton iterations, 100 CPU s), then at the other corners.
+
+  1. A clock generator on inverter chains with no breakpoint grid. The
+     ramps were replaced by chains of long sg13_hv inverters, four of
+     L = 4.5 um for the non-overlap and two of L = 3.8 um for the lead, with
+     a NOR that lets the delayed phase rise with its early phase (70
+     transistors). clkgen_phases read 9.5 to 21.3 ns of non-overlap and 3.9
+     to 8.3 ns of lead at the four corners. Without the grid the window
+     completed at tt_3v3_27c and ss_3v0_m40c with 14,129 points but 3.9
+     iterations a point, for 88 CPU s, and stopped at ss_3v0_105c (15.53 us)
+     and at ff_3v6_m40c (1.04 us, in the supply ramp, and 4.5006 us with KLU,
+     0.6 ns after a clock rise where the step had grown from 0.2 to 0.4 ns).
+     A variant with one long device a stage, so that the chains reset fast
+     (62 transistors), stopped at tt_3v3_27c at 1.05 us, and at 9.01 us with
+     the supply-ramp grid kept. The landed deck without its grid stopped at
+     1.73 us, and with the supply-ramp grid alone at 4.02 us. With ideal
+     phase sources in place of clkgen (a diagnostic only) and no grid, the
+     window completed at tt_3v3_27c and ss_3v0_m40c in 34.5 and 32.6 CPU s
+     with 9,285 points, so the rest of the circuit alone costs about 5 CPU
+     minutes a record.
+  2. A smooth step limit in place of the breakpoints. A behavioural source
+     drove a 1 pF bench capacitor with a sine whose envelope peaks 15 ns
+     after each clock edge, so that the truncation error held the step near
+     a thirtieth of its period there without restarting the integration.
+     With a 26 ns period (steps of 1.2 to 1.9 ns) the ramp clkgen stopped at
+     3.02 us (tt_3v3_27c) and 7.51 us (ss_3v0_m40c), with an 8 ns period
+     (steps of 0.6 to 0.8 ns) at 4.52 us (ss_3v0_m40c). The chain clkgen
+     with a 6 ns period completed three corners but took 19,365 points and
+     113 CPU s, more than the landed deck, and stopped at ff_3v6_m40c at
+     4.5006 us.
+  3. The landed grid, trimmed, with KLU and a longer step limit. KLU gave the
+     same time points as the default solver for 13 % less time, the grid
+     without its tail from 27.5 to 70 ns cut 9 % of the points, and a 50 ns
+     step limit 3 % more. In full records, KLU stopped the runs at
+     ss_3v0_m40c, -0.35 and +0.35 FS, at 3.0265 us, 26.5 ns after a clock
+     fall during the bias start-up, with the full grid too. Without KLU the
+     grid without its tail stopped the -0.35 FS run at the same instant,
+     while the full grid completed it. With KLU, the trimmed grid and the
+     50 ns step, the run at ss_3v0_m40c, 0 FS stopped at 3.93 us, and the
+     coarser points moved the int2 peak at tt_3v3_27c, +0.7 FS by 11.6 mV.
+     None of the three was kept.
+
+  Every Newton failure in these decks ends the run, since the OSDI devices
+  restart the shorter step from the failed iterate. In a completed window
+  (chain clkgen, ss_3v0_m40c) itl4=10 and itl4=60 gave the same iteration
+  count, so no time point there took more than ten iterations. A grid does
+  not rescue failing solves, it keeps the step short enough that none fails. Each change of the numerics moves the
+  instants where a longer step crosses a switching edge, and a change proved
+  on 30 us can still stop a record. The record cost stays listed in
+  signoff/pending with its best figure.
+
+Decoupling in the top
+  The 100 pF that mod_dc placed across avdd and avss at the pins was a bench
+  element, while mod_idd and startup had none. It is now part of the IP, 16
+  cap_cmim units of 64.5 um x 64.5 um in spice/mahsigma.spice, so every bench
+  that holds the top carries it. It was sized in a supply-bounce run through
+  1 Ohm and 1 nH at ss_3v0_m40c, 0 FS, over four clocks after reset:
+  49.0 mV peak to peak with no decoupling, 30.9 mV with 20 pF, 16.8 mV with
+  50 pF and 8.4 mV with 100 pF (scratch copies of mod_dc, ideal capacitor).
+  With 100 pF the bounce read 14.6 mV at ff_3v6_m40c, so the row
+  supply_bounce holds it within 20 mV at every corner. With the kit units in
+  place of the ideal capacitor, the run at ss_3v0_m40c, -0.35 FS stopped at
+  3.0265 us under the trimmed grid of attempt 3 above and completed under the
+  full grid, which the records keep.
+
 Model
 -----
 
