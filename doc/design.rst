@@ -479,7 +479,7 @@ bench              runs  CPU min per run   CPU min in all  timed at
 =================  ====  ================  ==============  =====================================
 mod_dc             12    14.4              173             +0.7 FS, tt_3v3_27c 13.9, ss_3v0_m40c 14.4
 startup            7     2.8               19.6            four crossing corners, 2.5 to 2.8
-offset             30    0.56              16.7            tt_3v3_27c, 30 samples in one signoff sim
+offset             30    0.58              17.3            tt_3v3_27c, 30 samples in one signoff sim
 cmp_offset         10    1.0               10.0            tt_3v3_27c, 10 samples in one signoff sim
 ota1_dc            4     2.5               10.0            four crossing corners, 2.0 to 2.5
 int1_step          4     1.0               4.0             four crossing corners, 0.9 to 1.0
@@ -488,6 +488,7 @@ clkgen_phases      4     0.75              3.0             four crossing corners
 ota1_loop          4     1.0               4.0             four corners, 0.81 to 1.00
 ota2_loop          4     0.5               2.0             four crossing corners, 0.33 to 0.49
 mod_idd            1     2.1               2.1             tt_3v3_27c
+supply_bounce      4     1.5               6.0             four corners, scratch copies 1.3 to 1.7
 noise              4     0.1               0.4             tt_3v3_27c at 105 C
 bias_op            4     0.04              0.2             four crossing corners
 fault (int1)       4     1.0               4.2             int1_step at every corner, rebuild 0.2
@@ -547,8 +548,10 @@ the numerics moved the instants where a longer step crosses a switching
 edge.
 
 model_sndr, model_match and offset were timed with ``signoff sim`` at one
-corner, on the extracted int1. offset ran at a load average of 8 to 12 on
-eight threads. model_match ran beside three mod_dc runs on eight threads, and
+corner, on the extracted int1. offset ran at a load average of 12 to 14 on
+eight threads, with its grid starting at its first clock edge (16.7 CPU
+minutes at a load of 8 to 12 before that), so it stays above the 15 CPU
+minutes aimed at while the machine is full. model_match ran beside three mod_dc runs on eight threads, and
 each of its transistor runs took about 18 CPU minutes instead of 14, as runs
 that share the machine's cores and caches run slower.
 

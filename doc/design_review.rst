@@ -218,7 +218,13 @@ R16 close two gaps in the verification of the drawn int1.
        benches feed their blocks from their own supply, as before
      - supply_bounce at every corner, mod_dc, model_match, mod_idd and
        startup
-     - RESULT_R12
+     - supply_bounce 7.9 to 15.4 mV (worst at ff_3v6_m40c); mod_dc at
+       tt_3v3_27c, +0.7 FS gave the same 32 decisions after reset and the
+       same states at every phase end as with the bench capacitor, and the
+       other mod_dc runs, the five model_match inputs at ss_3v0_m40c
+       (0.0125 % of FS), mod_idd (201.0 uA) and startup (at most 12.1 mV,
+       12.2 mV with mismatch) completed within 0.4 mV of the earlier
+       figures (signoff sim, int1 extracted)
    * - R13
      - one 256-clock record costs 13 to 14 CPU minutes and the 32 records
        make up about 80 % of CI, so `make check` took 683.6 CPU minutes and
@@ -231,7 +237,9 @@ R16 close two gaps in the verification of the drawn int1.
        landed deck completes, so none was kept
      - the profile of mod_dc at tt_3v3_27c, +0.7 FS and ss_3v0_m40c, 0 FS,
        and the CI run
-     - RESULT_R13
+     - not repaired: the record still costs 13.2 CPU minutes alone and
+       about 16 with the machine full, and CI stays above its time; the
+       cost is listed in signoff/pending
    * - R14
      - the model leaves every mechanism but noise ideal, so the sndr row
        restates the noise row and the -97 dBc budget for distortion and

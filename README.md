@@ -54,7 +54,7 @@ the cells.spice of each run holds the flat extracted int1.
 | supply current at 3.3 V, 27 C (supply_current) | <= 300 uA | 201.1 uA | mod_idd, tt_3v3_27c, 0.26 FS | int1 extracted, rest schematic | met |
 | peak SNDR on the model (sndr) | >= 88 dB | 93.76 dB | model_sndr, tt_3v3_27c (93.76 to 95.14 dB over the corners) | model, block benches with int1 extracted | met |
 | model against transistors, density (model_match) | <= 1.5 % FS | 0.0247 % | model_match, ss_3v0_105c -0.7 FS | model against transistors, int1 extracted | met |
-| untrimmed offset, 3 sigma (offset, stretch) | +-2 mV | none | offset, tt_3v3_27c, 30 mismatch samples | int1 extracted, rest schematic | stretch, not measured: 29 of 30 samples print no vos_mv with int1 extracted |
+| untrimmed offset, 3 sigma (offset, stretch) | +-2 mV | 1.940 mV | offset, tt_3v3_27c, 30 mismatch samples | int1 extracted, rest schematic | stretch, met |
 | int1 alone, one-clock step (int1_step, signoff/int1.toml) | 0.49 to 0.51 V | 0.49964 V | int1_alone, tt and ff | extracted by Magic, ideal sources | met |
 
 Rows of the project's own guard the clock phases (non-overlap 8 to 25 ns,
@@ -65,14 +65,19 @@ and the integrator waveforms (at least 0.5 V from either rail, each int1
 output within the +-0.7 V over which ota1_dc measures its gain). The
 waveforms stay at least 1.083 V from either rail and each int1 output within
 0.424 V of vcm. Items not met are listed with their reasons in
-signoff/pending, which CI prints. The list is empty since the planted fault
-dac_gate_pmos_off makes its slip in the schematic and the drawing of int1
-alike, so it passes LVS and reaches the extracted int1, where int1_settling
-catches it at the ss corners.
+signoff/pending, which CI prints. It holds no row of the specification. The
+planted fault dac_gate_pmos_off makes its slip in the schematic and the
+drawing of int1 alike, so it passes LVS and reaches the extracted int1, where
+int1_settling catches it at the ss corners. The list holds the project's
+own unmet items: one 256-clock record costs about 13 CPU minutes against the
+5 aimed at, so `make check` stays far above 300 CPU minutes and 45 minutes
+on eight threads, and the sweep of `make range` has not been run.
 
-The whole-modulator runs place 100 pF between avdd and avss at the pins of
-the IP, which the datasheet asks for. Without it the run at ss_3v0_m40c,
-0 FS stopped on a tie of x2 before the comparator.
+The top holds its own supply decoupling, about 100 pF of MIM capacitance in
+16 cap_cmim units (0.067 mm2) between avdd and avss, so every bench that
+holds the top simulates it. Through 1 Ohm and 1 nH of bond wire the supply
+bounces by 7.9 to 15.4 mV peak to peak over the corners (supply_bounce,
+limit 20 mV).
 
 The clean-clone run of .ci/run at commit 90348e8 exited 0 with
 "91 passed, 0 failed", signoff/int1.toml ending SIGNOFF PASS and
@@ -120,6 +125,9 @@ These targets are used:
   layout from its Tcl script, runs the Tcl tests and then `signoff run` on
   each configuration in signoff/.
 - `make crossings` runs the crossing corners once, outside CI.
+- `make range` runs mod_dc from -0.8 to +0.8 FS in steps of 0.1 FS at the
+  four corners and the four crossings, outside CI, and writes the table of
+  results to build/range.rst (doc/crossings.rst).
 - `make model-long` runs the records too long for CI on the model (2^18-clock
   spectra at every corner, the largest stable input and the overload
   recovery), with the parameters that the last sign-off run kept.
