@@ -555,14 +555,11 @@ minutes aimed at while the machine is full. model_match ran beside three mod_dc 
 each of its transistor runs took about 18 CPU minutes instead of 14, as runs
 that share the machine's cores and caches run slower.
 
-The whole `make check` of .ci/run on a clean clone, with int1 extracted and
-the model benches in, took 708.9 CPU minutes and 1 hour 37 minutes on eight
-threads (commit 90348e8), against 241.8 CPU minutes before the model. It
-stays far above the 200 CPU minutes that allow CI on two cores within
-120 minutes, and a 256-clock run costs about three and a half times the
-4 CPU minutes aimed at. Three attempts at the cost are recorded in
-doc/failures.rst (the ramp clkgen in place of the rhigh delays, the
-breakpoint grid at the default charge tolerance, and looser tolerances under
-the grid), and the figure that .ci/run prints for `make check` is the
-measured total. The 32 whole-modulator records (12 of mod_dc, 20 of
-model_match) make up about 550 CPU minutes of it.
+The whole `make check` of .ci/run on a clean clone with an empty HOME took
+767.6 CPU minutes and 105.4 minutes on eight threads (commit a9abe81),
+against 683.6 CPU minutes and 95 minutes before the supply-bounce bench, the
+common-mode pass of ota1_loop and the fault rebuilt through the layout. It
+stays far above the 300 CPU minutes and 45 minutes aimed at. The 32
+whole-modulator records make up about 500 CPU minutes of it, at 16 to 20 CPU
+minutes each on the full machine, and the attempts at their cost are
+recorded in doc/failures.rst.

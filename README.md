@@ -49,10 +49,10 @@ the cells.spice of each run holds the flat extracted int1.
 | bit density error, 0 and +-0.7 FS, typical (density_tt) | <= 2 % FS | 0.0024 % | mod_dc, tt_3v3_27c | int1 extracted, rest schematic | met |
 | bit density error, every corner (density) | <= 2 % FS | 0.0145 % | mod_dc, ss_3v0_105c -0.7 FS | int1 extracted, rest schematic | met |
 | first integrator settled-state swing (int1_swing) | <= 1.0 V | 0.7748 V | mod_dc, tt_3v3_27c +0.7 FS | int1 extracted, rest schematic | met |
-| second integrator settled-state swing (int2_swing) | <= 1.0 V | 0.3712 V | mod_dc, ss_3v0_m40c -0.7 FS | int1 extracted, rest schematic | met |
+| second integrator settled-state swing (int2_swing) | <= 1.0 V | 0.3708 V | mod_dc, ss_3v0_m40c -0.7 FS | int1 extracted, rest schematic | met |
 | in-band input-referred noise at 105 C (noise) | <= 15 uVrms | 11.59 uVrms | noise, ff_3v6_m40c | schematic (the row is defined on it) | met, estimated from .noise |
 | supply current at 3.3 V, 27 C (supply_current) | <= 300 uA | 201.1 uA | mod_idd, tt_3v3_27c, 0.26 FS | int1 extracted, rest schematic | met |
-| peak SNDR on the model (sndr) | >= 88 dB | 93.76 dB | model_sndr, tt_3v3_27c (93.76 to 95.14 dB over the corners) | model, block benches with int1 extracted | met |
+| peak SNDR on the model (sndr) | >= 88 dB | 93.77 dB | model_sndr, tt_3v3_27c (93.77 to 95.14 dB over the corners) | model, block benches with int1 extracted | met |
 | model against transistors, density (model_match) | <= 1.5 % FS | 0.0247 % | model_match, ss_3v0_105c -0.7 FS | model against transistors, int1 extracted | met |
 | untrimmed offset, 3 sigma (offset, stretch) | +-2 mV | 1.940 mV | offset, tt_3v3_27c, 30 mismatch samples | int1 extracted, rest schematic | stretch, met |
 | int1 alone, one-clock step (int1_step, signoff/int1.toml) | 0.49 to 0.51 V | 0.49964 V | int1_alone, tt and ff | extracted by Magic, ideal sources | met |
@@ -79,14 +79,16 @@ holds the top simulates it. Through 1 Ohm and 1 nH of bond wire the supply
 bounces by 7.9 to 15.4 mV peak to peak over the corners (supply_bounce,
 limit 20 mV).
 
-The clean-clone run of .ci/run at commit 90348e8 exited 0 with
-"91 passed, 0 failed", signoff/int1.toml ending SIGNOFF PASS and
-signoff/mahsigma.toml SIGNOFF OPEN. It took 1 hour 37 minutes on eight
-threads and 708.9 CPU minutes in `make check`, far above the 200 CPU minutes
-aimed at, because model_match runs twenty 256-clock transistor records.
-The crossings of supply, temperature and process outside the four corners
-are in doc/crossings.rst, and the cost of each bench is in the CPU table of
-doc/design.rst.
+The clean-clone run of .ci/run at commit a9abe81, with an empty HOME,
+exited 0 with "109 passed, 0 failed", signoff/int1.toml and
+signoff/mahsigma.toml both ending SIGNOFF PASS. `make check` took
+767.6 CPU minutes and 105.4 minutes on eight threads, far above the
+300 CPU minutes and 45 minutes aimed at, because the 32 whole-modulator
+records (12 of mod_dc, 20 of model_match) each cost about 13 CPU minutes
+alone and 16 to 20 with the machine full. The crossings of supply,
+temperature and process outside the four corners are in doc/crossings.rst,
+and the cost of each bench and the profile of a record are in the CPU
+budget of doc/design.rst.
 
 ## Layout
 
