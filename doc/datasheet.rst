@@ -76,8 +76,9 @@ values of the sign-off run (`signoff run signoff/mahsigma.toml` and
 `signoff run signoff/int1.toml`, run by .ci/run on a clean clone at commit
 a9abe81). The mismatch rows (offset, cmp_offset and cm_startup_mismatch) are
 given at tt_3v3_27c in the text, because the table reads a single value per
-corner: offset 1.940 mV at three sigma over 30 samples, cmp_offset within
-+-100 mV over 10 samples (47.2 mV at three sigma), cm_startup_mismatch 12.2 mV. The view column says what was simulated. In the models
+corner: offset 1.940 mV at three sigma over 30 samples, cmp_offset 47.2 mV
+at three sigma over 10 samples against +-100 mV, and cm_startup_mismatch
+12.2 mV. The view column says what was simulated. In the models
 configuration int1 is the netlist that Magic extracts from its layout
 (capacitance only, parallel pieces merged), and int2, cmp, clkgen and bias are
 their schematics with estimated wire loads. The noise row is defined on the
