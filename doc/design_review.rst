@@ -238,7 +238,7 @@ R16 close two gaps in the verification of the drawn int1.
      - the profile of mod_dc at tt_3v3_27c, +0.7 FS and ss_3v0_m40c, 0 FS,
        and the CI run
      - not repaired: the record still costs 13.2 CPU minutes alone and
-       about 16 with the machine full, and CI stays above its time; the
+       16 to 20 with the machine full, and CI stays above its time; the
        cost is listed in signoff/pending
    * - R14
      - the model leaves every mechanism but noise ideal, so the sndr row

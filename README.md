@@ -76,8 +76,8 @@ on eight threads, and the sweep of `make range` has not been run.
 The top holds its own supply decoupling, about 100 pF of MIM capacitance in
 16 cap_cmim units (0.067 mm2) between avdd and avss, so every bench that
 holds the top simulates it. Through 1 Ohm and 1 nH of bond wire the supply
-bounces by 7.9 to 15.4 mV peak to peak over the corners (supply_bounce,
-limit 20 mV).
+bounces by 7.9 to 15.4 mV peak to peak over the corners (supply_bounce in
+the same clean-clone sign-off run, int1 extracted, limit 20 mV).
 
 The clean-clone run of .ci/run at commit a9abe81, with an empty HOME,
 exited 0 with "109 passed, 0 failed", signoff/int1.toml and
