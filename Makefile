@@ -74,7 +74,7 @@ plots:
 	tclsh scripts/plots.tcl build/signoff/mahsigma doc
 
 run: netlists
-	signoff sim signoff/mahsigma.toml mod_dc --corner $(CORNER) --at vin=$(VIN)
+	signoff sim crossings/crossings.toml mod_dc --corner $(CORNER) --at vin=$(VIN)
 
 test:
 	tclsh tests/all.tcl

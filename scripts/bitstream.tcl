@@ -240,3 +240,30 @@ proc bitstream::common_mode_worst {table positive negative reference instants} {
     }
     return $worst
 }
+
+# the worst of one figure over several records: figures is a dict of record to
+# a dict of name to value, sense is max or min; returns the record and its value
+proc bitstream::worst {figures name sense} {
+    if {$sense ni {max min}} {
+        error "bitstream: worst takes max or min, not $sense"
+    }
+    if {[dict size $figures] == 0} {
+        error "bitstream: no records for $name"
+    }
+    set found ""
+    set value ""
+    dict for {record values} $figures {
+        if {![dict exists $values $name]} {
+            error "bitstream: record $record has no $name"
+        }
+        set candidate [dict get $values $name]
+        if {![string is double -strict $candidate]} {
+            error "bitstream: $name of record $record is '$candidate', not a number"
+        }
+        if {$found eq "" || ($sense eq "max" && $candidate > $value) || ($sense eq "min" && $candidate < $value)} {
+            set found $record
+            set value $candidate
+        }
+    }
+    return [list $found $value]
+}

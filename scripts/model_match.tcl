@@ -75,6 +75,7 @@ foreach folder $started {
 
 set worst -1.0
 set failed 0
+set records {}
 foreach input $inputs folder $started {
     set handle [open [file join $folder status]]
     set status [string trim [read $handle]]
@@ -95,20 +96,51 @@ foreach input $inputs folder $started {
         incr failed
         continue
     }
-    if {![regexp -line {^density_weighted = (\S+)$} $reduced -> transistor]} {
+
+    # every figure of the record, under the input's tag
+    set figures {}
+    foreach line [split $reduced \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            puts stderr "$bench: reduction at $input printed '$line'"
+            incr failed
+            continue
+        }
+        dict set figures $name $value
+        puts "${name}_[tag $input] = $value"
+    }
+    if {![dict exists $figures density_weighted]} {
         puts stderr "$bench: no density_weighted at $input"
         incr failed
         continue
     }
+    dict set records $input $figures
+
+    set transistor [dict get $figures density_weighted]
     set model [dict get $model_density $input]
     set difference [expr {100 * abs($model - $transistor)}]
-    puts [format "density_transistor_%s = %.5f" [tag $input] $transistor]
     puts [format "density_model_%s = %.5f" [tag $input] $model]
     puts [format "density_diff_%s_pct = %.4f" [tag $input] $difference]
     set worst [expr {max($worst, $difference)}]
 }
 
 if {$failed > 0} {
-    blocks::fail $bench "$failed of [llength $inputs] transistor runs gave no density"
+    blocks::fail $bench "$failed of [llength $inputs] transistor runs gave no figures"
+}
+
+# the rows of the whole modulator take the worst record
+foreach {name sense} {
+    density_error_pct max
+    int1_peak_v max
+    int2_peak_v max
+    wave_headroom_v min
+    int1_side_swing_v max
+    polarity_swapped max
+} {
+    if {[catch {bitstream::worst $records $name $sense} found]} {
+        blocks::fail $bench $found
+    }
+    lassign $found record value
+    puts "$name = $value"
+    puts "${name}_input = $record"
 }
 puts [format "density_diff_pct = %.4f" $worst]

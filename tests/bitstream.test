@@ -202,4 +202,37 @@ test cm-worst-outside {an instant past the record is an error} -body {
     bitstream::common_mode_worst $table a b ref {2.0}
 } -returnCodes error -match glob -result {*outside*}
 
+# worst of a figure over the records of model_match
+test worst-max-either-order {the largest value is found whichever record comes first} -body {
+    set first [dict create m070 {density_error_pct 0.012} p070 {density_error_pct 0.031}]
+    set second [dict create p070 {density_error_pct 0.031} m070 {density_error_pct 0.012}]
+    list [bitstream::worst $first density_error_pct max] [bitstream::worst $second density_error_pct max]
+} -result {{p070 0.031} {p070 0.031}}
+
+test worst-min-either-order {the smallest value is found whichever record comes first} -body {
+    set first [dict create 0 {wave_headroom_v 1.20} p035 {wave_headroom_v 1.08}]
+    set second [dict create p035 {wave_headroom_v 1.08} 0 {wave_headroom_v 1.20}]
+    list [bitstream::worst $first wave_headroom_v min] [bitstream::worst $second wave_headroom_v min]
+} -result {{p035 1.08} {p035 1.08}}
+
+test worst-negative {signs are kept, so min finds the most negative value} -body {
+    bitstream::worst [dict create a {x -0.2} b {x 0.1} c {x -0.5}] x min
+} -result {c -0.5}
+
+test worst-missing {a record without the figure is an error, not a skip} -body {
+    bitstream::worst [dict create a {x 0.2} b {y 0.1}] x max
+} -returnCodes error -match glob -result {*record b has no x*}
+
+test worst-garbled {a figure that is not a number is an error} -body {
+    bitstream::worst [dict create a {x 0.2} b {x nan0}] x max
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-empty {no records is an error} -body {
+    bitstream::worst {} x max
+} -returnCodes error -match glob -result {*no records*}
+
+test worst-sense {a sense other than max or min is an error} -body {
+    bitstream::worst [dict create a {x 0.2}] x largest
+} -returnCodes error -match glob -result {*max or min*}
+
 cleanupTests
