@@ -6,20 +6,26 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
-* time-step grid of the whole-modulator benches, over the bias start-up and every clock edge
-.param ramp_grid=245
-.param grid_start=0.5005u
-.include bench/timestep_grid.inc
-
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
-* clock rises at 0.5 us and every microsecond after; reset falls in phi1 of the ninth clock
-vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* the clock starts at 4.5 us, once the bias is up, and rises every microsecond after; reset falls in
+* phi1 of the fifth clock. The extracted int1 leaves the bias start-up with its output common mode
+* about 0.5 V high, and its CMFB needs four clocks to bring that within a few millivolts
+vclk clk_drive 0 pulse(0 {vdd} 4.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 {vdd} 8.7u {vdd} 8.702u 0)
 rrst rst_drive rst 1k
 
 xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+
+* breakpoints after every clock edge, as in the whole-modulator benches, offset by 0.5 ns from the
+* clock corners: without them the kit's PSP models stop with "timestep too small" at avdd
+* where clkgen switches
+vgrid grid 0 pwl(0 0 1.5n 1m 3n 0 5n 1m 5.75n 0 6.5n 1m 7.25n 0 8n 1m 8.75n 0 9.5n 1m
++ 12.5n 0 15n 1m 17n 0 17.75n 1m 18.5n 0 19.25n 1m 20n 0 20.75n 1m 21.5n 0 22.25n 1m
++ 23n 0 23.75n 1m 24.5n 0 27.5n 1m 30n 0 33n 1m 36n 0 39n 1m 42n 0 45n 1m 55n 0 70n 1m
++ 500n 0 r=0) td=4.5005u
+rgrid grid 0 1k
 
 * u = +1 V with v = -1: the phi2 from 9 us steps x1 by 0.5 V differential
 vinp inp_drive 0 2.0
@@ -43,11 +49,16 @@ xload avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 
 xwire_x1p x1p avss cparasitic c=20f
 xwire_x1n x1n avss cparasitic c=20f
 
+* breakpoints every 2 ns from the end of the clock-edge grid through the measured phi2, where the
+* settling time is read; the rest of the run needs no step limit
+vsettle settle 0 pwl(0 0 2n 1m 4n 0 r=0) td=9.0715u
+rsettle settle 0 1k
+
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(p2) v(avdd) v(xdut.x1.foldp) v(xdut.x1.foldn) v(xdut.x1.tail)
 * the operating point of the clocked blocks does not converge, so the run starts from zero with uic
-tran 0.5n 9.6u 0 2n uic
+tran 0.5n 9.6u 0 20n uic
 set wr_singlescale
 set wr_vecnames
 wrdata int1_step.txt v(x1p) v(x1n) v(p2)
@@ -118,7 +129,7 @@ let fold_max = max(fold_p, fold_n)
 * headroom of the OTA1 tail through reset and the kick
 let tail_vsd = v(avdd) - v(xdut.x1.tail)
 let tail_min = -9
-meas tran tail_min min tail_vsd from=5u to=t_final
+meas tran tail_min min tail_vsd from=5.5u to=t_final
 
 * a step far from 0.5 V means the phase or the integrator is wrong
 let bad = 0

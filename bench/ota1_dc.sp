@@ -6,20 +6,26 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
-* time-step grid of the whole-modulator benches, over the bias start-up and every clock edge
-.param ramp_grid=245
-.param grid_start=0.5005u
-.include bench/timestep_grid.inc
-
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
-* clock rises at 0.5 us and every microsecond after; reset falls in phi1 of the ninth clock
-vclk clk_drive 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* the clock starts at 5.5 us, once the bias is up, and rises every microsecond after; reset falls in
+* phi1 of the fourth clock. The common mode of the extracted int1 is still a few tens of millivolts
+* high then, and settles in the seven clocks of the walk down, before the gain is read
+vclk clk_drive 0 pulse(0 {vdd} 5.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
 vrst rst_drive 0 pwl(0 {vdd} 8.7u {vdd} 8.702u 0)
 rrst rst_drive rst 1k
 
 xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+
+* breakpoints after every clock edge, as in the whole-modulator benches, offset by 0.5 ns from the
+* clock corners: without them the kit's PSP models stop with "timestep too small" at avdd
+* where clkgen switches
+vgrid grid 0 pwl(0 0 1.5n 1m 3n 0 5n 1m 5.75n 0 6.5n 1m 7.25n 0 8n 1m 8.75n 0 9.5n 1m
++ 12.5n 0 15n 1m 17n 0 17.75n 1m 18.5n 0 19.25n 1m 20n 0 20.75n 1m 21.5n 0 22.25n 1m
++ 23n 0 23.75n 1m 24.5n 0 27.5n 1m 30n 0 33n 1m 36n 0 39n 1m 42n 0 45n 1m 55n 0 70n 1m
++ 500n 0 r=0) td=5.5005u
+rgrid grid 0 1k
 
 * u = -1.8 V for 7 clocks walks x1 down to -1.4 V, then u = -0.2 V walks it up to +1.4 V in 14 clocks,
 * which puts each output 0.7 V either side of vcm
