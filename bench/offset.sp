@@ -5,25 +5,25 @@ rsupply supply avdd 1
 vground avss 0 0
 iref 0 ibias 5u
 
-* time-step grid of the whole-modulator benches at every clock edge. The supply is not ramped here, and
-* the 3 ns grid over the bias start-up took about a quarter of the Newton iterations, so it covers t = 0 only
-.param ramp_grid=1
-.param grid_start=2.5005u
-.include bench/timestep_grid.inc
-
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 
-* the clock starts at 2.5 us, once the bias is up, and rises every microsecond after; reset falls in phi1
-* of the fifth clock. Clock edges set the cost of this bench, so the bias starts up without them
-vclk clk_drive 0 pulse(0 {vdd} 2.5u 2n 2n 498n 1u)
+* the clock starts at 3.5 us, once the bias is up, and rises every microsecond after; reset falls in phi1
+* of the fourth clock. Clock edges set the cost of this bench, so the bias starts up without them
+vclk clk_drive 0 pulse(0 {vdd} 3.5u 2n 2n 498n 1u)
 rclk clk_drive clk 1k
-
-* reset covers four clocks, since the extracted int1 leaves the bias start-up with its output common
-* mode about 0.5 V high and its CMFB removes only about three quarters of the error a clock
 vrst rst_drive 0 pwl(0 {vdd} 6.7u {vdd} 6.702u 0)
 rrst rst_drive rst 1k
 
 xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
+
+* breakpoints after every clock edge, as in the whole-modulator benches, offset by 0.5 ns from the
+* clock corners: without them the kit's PSP models stop with "timestep too small" at avdd
+* where clkgen switches
+vgrid grid 0 pwl(0 0 1.5n 1m 3n 0 5n 1m 5.75n 0 6.5n 1m 7.25n 0 8n 1m 8.75n 0 9.5n 1m
++ 12.5n 0 15n 1m 17n 0 17.75n 1m 18.5n 0 19.25n 1m 20n 0 20.75n 1m 21.5n 0 22.25n 1m
++ 23n 0 23.75n 1m 24.5n 0 27.5n 1m 30n 0 33n 1m 36n 0 39n 1m 42n 0 45n 1m 55n 0 70n 1m
++ 500n 0 r=0) td=3.5005u
+rgrid grid 0 1k
 
 * input shorted to vcm at the pins
 vinp inp_drive 0 1.5
@@ -54,8 +54,10 @@ xwire_fbpb fbpb avss cparasitic c=30f
 xwire_fbn fbn avss cparasitic c=30f
 xwire_fbnb fbnb avss cparasitic c=30f
 
+* the row is defined on a schematic mismatch run, so int1 is its schematic here
+.include build/netlist/int1_schematic.spice
 xdut avdd avss inp inn refp refn vcm vcmi vbp vbpc vbn vbnc vbcm p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
-+ fbp fbpb fbn fbnb x1p x1n int1
++ fbp fbpb fbn fbnb x1p x1n int1_schematic
 
 * next stage and its wiring
 xload avdd avss x1p x1n refp refn vcm vcmi vbp vbpc vbn vbnc p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib
