@@ -143,6 +143,15 @@ either side of vcm, and takes the smallest gain of any step. The waveforms of
 the modulator must keep each output within 0.7 V of vcm for the figure to
 hold, kicks included.
 
+The block benches that run the clock (ota1_dc, int1_step, offset) let the
+bias start up from zero with the clock held low, and start the clock once the
+bias is up. They carry their own breakpoints after each clock edge, the same
+as those of the whole-modulator benches, from their first clock edge on.
+ota1_dc holds reset for three clocks and walks x1 down for seven more before
+the first step that it reads. int1_step holds reset for four clocks, so that
+the common mode of the extracted int1 has settled, and adds breakpoints every
+2 ns through the measured phi2 only.
+
 Headroom at 3.0 V
 -----------------
 
@@ -217,7 +226,9 @@ On the extracted int1 the CMFB nets carry 193 fF (cmc) and 123 to 130 fF
 then leaves the bias start-up with the output common mode 0.46 V above its
 final level at the end of the first phi1, against 0.18 V on the schematic, and
 the error falls 2.8 to 4.5 times a clock (offset deck, tt_3v3_27c). mod_dc
-holds reset for ten clocks and offset for four.
+holds reset for ten clocks and int1_step for four. The offset row is defined
+on the schematic, so the offset bench runs the schematic of int1, where three
+clocks of reset suffice.
 
 int2 uses the OTA1 topology at a fifth of its current. Where units share all
 their terminals they are drawn as one device of the summed width, because each
@@ -464,6 +475,13 @@ of the same in-band power. No block bench measures the slew of int2 or its
 range, so int2 settles fully in the model and clips at the range of OTA1.
 Its errors are shaped by the gain of the first integrator.
 
+The bench model_loop reads a1, a2 and a2 c2 from the simulated netlist in the
+same way and runs the model with ideal blocks at -6 dBFS and 1 kHz. It
+simulates no transistors, so it costs seconds. The ideal loop reads 100.4 dB
+there, and the project's row loop_sqnr asks for 95 dB. A capacitor unit on
+the wrong plate makes the loop unstable (the planted fault int2_cs2b_label
+gives a2 = 0.3125 and a2 c2 = 0.0625, and the model reads about -4 dB).
+
 CPU budget
 ----------
 
@@ -479,10 +497,10 @@ bench              runs  CPU min per run   CPU min in all  timed at
 =================  ====  ================  ==============  =====================================
 mod_dc             12    14.4              173             +0.7 FS, tt_3v3_27c 13.9, ss_3v0_m40c 14.4
 startup            7     2.8               19.6            four crossing corners, 2.5 to 2.8
-offset             30    0.58              17.3            tt_3v3_27c, 30 samples in one signoff sim
+offset             30    0.52              15.6            tt_3v3_27c, sample 1, int1 schematic
 cmp_offset         10    1.0               10.0            tt_3v3_27c, 10 samples in one signoff sim
-ota1_dc            4     2.5               10.0            four crossing corners, 2.0 to 2.5
-int1_step          4     1.0               4.0             four crossing corners, 0.9 to 1.0
+ota1_dc            4     1.3               5.1             tt_3v3_27c 1.27, ss_3v0_105c 1.17
+int1_step          4     0.41              1.6             tt_3v3_27c 0.41, ss_3v0_105c 0.36
 cmp_decide         4     1.3               5.2             four crossing corners, 0.8 to 1.3
 clkgen_phases      4     0.75              3.0             four crossing corners, 0.66 to 0.73
 ota1_loop          4     1.0               4.0             four corners, 0.81 to 1.00
@@ -491,11 +509,12 @@ mod_idd            1     2.1               2.1             tt_3v3_27c
 supply_bounce      4     1.5               6.0             four corners, scratch copies 1.3 to 1.7
 noise              4     0.1               0.4             tt_3v3_27c at 105 C
 bias_op            4     0.04              0.2             four crossing corners
-fault (int1)       4     1.0               4.2             int1_step at every corner, rebuild 0.2
+fault (int1)       4     0.41              1.8             int1_step at every corner, rebuild 0.2
 model_sndr         4     6.8               27              tt_3v3_27c, block benches 4.7, model 2.1
 model_match        4     97.6              390             ss_3v0_m40c, five transistor runs and the block benches
-fault (int2)       4     6.8               27              reruns model_sndr at every corner
-total in CI                                about 700
+model_loop         4     0.09              0.4             tt_3v3_27c, one signoff sim
+fault (int2)       4     0.09              0.4             model_loop at every corner
+total in CI                                about 670
 =================  ====  ================  ==============  =====================================
 
 Each 256-clock record was profiled from a copy of the run.sp that signoff
@@ -503,6 +522,26 @@ writes for mod_dc, with ``rusage all`` after its tran line, under GNU time.
 Time points, iterations and rejected points do not depend on the load of the
 machine. The CPU times were taken with five to ten other simulations on the
 eight cores, so they are upper bounds for a run alone.
+
+The rows of ota1_dc, int1_step and offset come from copies of the run.sp that
+``signoff sim`` writes, with int1 extracted (offset: the int1 schematic), run
+with ngspice alone under GNU time at a load of five to eight on eight
+threads. The same copies of the decks before the clock was started late gave
+the figures below. model_sndr and model_match run ota1_dc and int1_step at
+their corner, so each should fall by about 1.5 CPU minutes a corner, but
+their rows were not timed again. The total is the sum of the rows.
+
+=============================  ===========  ==========  =====  ===========  ==========  =====
+bench, tt_3v3_27c              points       iterations  CPU s  points       iterations  CPU s
+                               before       before      before after        after       after
+=============================  ===========  ==========  =====  ===========  ==========  =====
+ota1_dc                        32,752       102,551     111.2  24,125       78,545      76.4
+int1_step                      16,046       45,113      76.5   6,959        21,376      24.7
+offset, sample 1               7,260        23,841      48.0   6,462        21,538      31.3
+=============================  ===========  ==========  =====  ===========  ==========  =====
+
+Before, offset ran the extracted int1 with four clocks of reset, and after,
+the int1 schematic with three.
 
 =========================  ===============  ===============
 record (int1 extracted)    tt_3v3_27c       ss_3v0_m40c
@@ -547,11 +586,8 @@ devices restart a shorter step from the failed iterate, and each change of
 the numerics moved the instants where a longer step crosses a switching
 edge.
 
-model_sndr, model_match and offset were timed with ``signoff sim`` at one
-corner, on the extracted int1. offset ran at a load average of 12 to 14 on
-eight threads, with its grid starting at its first clock edge (16.7 CPU
-minutes at a load of 8 to 12 before that), so it stays above the 15 CPU
-minutes aimed at while the machine is full. model_match ran beside three mod_dc runs on eight threads, and
+model_sndr and model_match were timed with ``signoff sim`` at one corner,
+on the extracted int1. model_match ran beside three mod_dc runs on eight threads, and
 each of its transistor runs took about 18 CPU minutes instead of 14, as runs
 that share the machine's cores and caches run slower.
 

@@ -823,3 +823,23 @@ Overload recovery read at the end of the record
   of one input moves a little over a record, so the peaks now carry 10 % of
   margin (32 clocks), and a figure that falls in the last 512 clocks of the
   record is refused as undecided.
+
+Block bench cost
+----------------
+
+Figures in this section come from copies of the run.sp that ``signoff sim``
+writes, run with ngspice alone and with int1 extracted, as the models
+configuration runs it.
+
+int1_step without the clock-edge grid
+  With the supply-ramp grid dropped and the clock started at 4.5 us, int1_step
+  was first tried with no breakpoints at the clock edges, only its own 2 ns
+  grid through the measured phi2. The run stopped with "timestep too small,
+  trouble with node avdd" at 6.5207 us, 21 ns after a clock rise
+  (tt_3v3_27c). This is the stall of the whole-modulator records: the OSDI
+  devices get no predicted start after a failed Newton step, so a long step
+  across the ramps of clkgen ends the run. The block benches (ota1_dc,
+  int1_step, offset) now carry their own copy of the breakpoints after each
+  clock edge, starting at their first clock edge, and no longer include
+  bench/timestep_grid.inc. With it, int1_step completed at tt_3v3_27c and
+  ss_3v0_105c.
