@@ -98,10 +98,10 @@ Model
 -----
 
 The real-number model (model/mahsigma.sv, one sample a clock) takes its
-parameters at each corner from the block benches that model_sndr runs there
-on the netlists above, and its loop coefficients from the capacitors of those
-netlists. doc/design.rst gives its equations. The parameters of the sign-off
-run were:
+parameters at each corner from the block benches that are run there once for
+model_sndr and model_match, on the netlists above, and its loop coefficients
+from the capacitors of those netlists. doc/design.rst gives its equations.
+The parameters of the sign-off run were:
 
 =========================  ==========  ===========  ===========  ===========  ==========================================
 parameter                  tt_3v3_27c  ss_3v0_105c  ss_3v0_m40c  ff_3v6_m40c  from

@@ -452,8 +452,10 @@ input of each integrator, and the comparator decides against an offset with
 hysteresis.
 
 The model benches model_sndr and model_match take the parameters of their
-own corner from block benches that they run themselves
-(scripts/blocks.tcl), on the netlists that the configuration simulates.
+corner from the block benches ota1_dc, ota1_loop, int1_step, ota2_loop and
+noise (scripts/blocks.tcl), on the netlists that the configuration simulates.
+These are simulated once a corner for both model benches, as the CPU budget
+below describes.
 
 ==================  ==================================================  ===================================
 parameter           source                                              note
@@ -510,11 +512,12 @@ supply_bounce      4     1.5               6.0             four corners, scratch
 noise              4     0.1               0.4             tt_3v3_27c at 105 C
 bias_op            4     0.04              0.2             four crossing corners
 fault (int1)       4     0.41              1.8             int1_step at every corner, rebuild 0.2
-model_sndr         4     6.8               27              tt_3v3_27c, block benches 4.7, model 2.1
-model_match        4     97.6              390             ss_3v0_m40c, five transistor runs and the block benches
+model blocks       4     5.2               21              tt_3v3_27c, model_sndr less its model part
+model_sndr         4     0.8               3.2             tt_3v3_27c, model part alone
+model_match        4     92.9              372             ss_3v0_m40c, five transistor runs
 model_loop         4     0.09              0.4             tt_3v3_27c, one signoff sim
 fault (int2)       4     0.09              0.4             model_loop at every corner
-total in CI                                about 670
+total in CI                                about 645
 =================  ====  ================  ==============  =====================================
 
 Each 256-clock record was profiled from a copy of the run.sp that signoff
@@ -527,9 +530,7 @@ The rows of ota1_dc, int1_step and offset come from copies of the run.sp that
 ``signoff sim`` writes, with int1 extracted (offset: the int1 schematic), run
 with ngspice alone under GNU time at a load of five to eight on eight
 threads. The same copies of the decks before the clock was started late gave
-the figures below. model_sndr and model_match run ota1_dc and int1_step at
-their corner, so each should fall by about 1.5 CPU minutes a corner, but
-their rows were not timed again. The total is the sum of the rows.
+the figures below. The total is the sum of the rows.
 
 =============================  ===========  ==========  =====  ===========  ==========  =====
 bench, tt_3v3_27c              points       iterations  CPU s  points       iterations  CPU s
@@ -589,7 +590,50 @@ edge.
 model_sndr and model_match were timed with ``signoff sim`` at one corner,
 on the extracted int1. model_match ran beside three mod_dc runs on eight threads, and
 each of its transistor runs took about 18 CPU minutes instead of 14, as runs
-that share the machine's cores and caches run slower.
+that share the machine's cores and caches run slower. Its row is the 97.6 CPU
+minutes of that run less the 4.7 that its block benches then took, and was not
+timed again.
+
+The block benches behind the model parameters (ota1_dc, ota1_loop, int1_step,
+ota2_loop and noise) are simulated once a corner and run, for model_sndr and
+model_match together. The model bench that first creates the folder
+blocks/CORNER_KEY in the run's output folder (build/signoff/mahsigma/blocks,
+beside spec) runs them there and writes their figures to figures.txt. The
+other waits for that file and reads it. The key is a CRC of the corner, of the
+header and netlist that signoff wrote for the bench, and of the block decks and
+scripts. Comment lines are left out because signoff names the bench in one, and
+benches with different netlists never share a folder. signoff empties the
+output folder at the start of every run, so no figures carry over from an
+earlier run. A reader fails when the owner failed, when the owner's process
+ended without figures, when the folder has had no owner for a minute, and when
+figures.txt is garbled, lacks a bench or was made from other inputs
+(tests/blocks.test). Outside the spec folder of a run, a model bench keeps its
+block benches in a folder of its own. The rows of the block benches themselves
+(ota1_dc and the others at every corner) are still simulated separately,
+because signoff shares no results between its benches.
+
+The model part of model_sndr runs 24 tones and two budget runs of 65536 clocks.
+At tt_3v3_27c with the parameters of that corner, the old and the new scripts
+were run side by side twice. The old ones took 108.6 and 130.3 CPU s, the new
+ones 47.3 and 64.0 CPU s, and both printed the same figures and wrote the same
+levels.txt and spectrum.txt. Two changes make the difference:
+
+- The testbench writes only the decisions where the states are not needed
+  (model::run with states set to 0), so vvp and the reader do less each clock.
+- spectrum::sndr transforms only the bins up to the band edge. The record is
+  split into 256 decimated phases, each pair of phases goes through one
+  256-point FFT as its real and imaginary parts, and the phases are combined
+  with their twiddle factors for each bin. The bins agree with the whole
+  2^16-point FFT within 1e-12 of the largest bin. The Hann weights and twiddle
+  factors are kept for each record length.
+
+The whole of model_sndr at tt_3v3_27c, block benches included, took 537.9 CPU s
+before and 362.2 CPU s after, each run alone with ``signoff sim`` on a machine
+that held four to nine other simulations, so the block benches took about 315
+to 430 CPU s of it. In a copy of the project whose mod_dc record was cut to
+3 us at one input, ``signoff sim`` of model_sndr and model_match together at
+tt_3v3_27c ran the block benches once, in model_match, and model_sndr read
+them and printed the same figures. The full model_match was not run.
 
 The whole `make check` of .ci/run on a clean clone with an empty HOME took
 767.6 CPU minutes and 105.4 minutes on eight threads (commit a9abe81),

@@ -79,11 +79,14 @@ module mahsigma_tb;
         string params_path;
         string bits_path;
         integer bits;
+        bit bits_only;
 
         if (!$value$plusargs("params=%s", params_path))
             $fatal(1, "mahsigma_tb: no +params=FILE");
         if (!$value$plusargs("bits=%s", bits_path))
             $fatal(1, "mahsigma_tb: no +bits=FILE");
+        // the decisions alone, for runs that need no states
+        bits_only = $test$plusargs("bits_only");
         read_parameters(params_path);
 
         bits = $fopen(bits_path, "w");
@@ -101,7 +104,10 @@ module mahsigma_tb;
                 + amplitude * $sin(6.283185307179586 * frequency * n / fs);
             @(posedge clk);
             #1;
-            $fdisplay(bits, "%0d %0d %.17g %.17g", n, dout ? 1 : -1, x1, x2);
+            if (bits_only)
+                $fdisplay(bits, "%0d %0d", n, dout ? 1 : -1);
+            else
+                $fdisplay(bits, "%0d %0d %.17g %.17g", n, dout ? 1 : -1, x1, x2);
             magnitude[1] = x1 >= 0.0 ? x1 : -x1;
             magnitude[2] = x2 >= 0.0 ? x2 : -x2;
             if (magnitude[1] > peak[1])

@@ -14,6 +14,14 @@ namespace eval blocks {
     # cmp_decide decides alternating +-1 mV inputs without error, so the hysteresis is
     # taken at the largest band that this allows
     variable hysteresis 2e-3
+
+    # block benches behind the model parameters, run once a corner for every model bench
+    variable benches {ota1_dc ota1_loop int1_step ota2_loop noise}
+
+    # poll interval while another bench runs the block benches, and how long their folder
+    # may stay without an owner before the wait fails
+    variable poll_ms 2000
+    variable grace_ms 60000
 }
 
 proc blocks::fail {bench message} {
@@ -165,10 +173,10 @@ proc blocks::figures {log} {
     return $figures
 }
 
-# one block bench in a folder of its own under the command's run folder
-proc blocks::run {name} {
+# one block bench in a folder of its own under base
+proc blocks::run {name base} {
     variable root
-    set folder [file normalize [file join $::env(SIGNOFF_DIR) $name]]
+    set folder [file normalize [file join $base $name]]
     file mkdir $folder
     set log [file join $folder $name.log]
     if {$name eq "ota1_loop"} {
@@ -200,6 +208,155 @@ proc blocks::run {name} {
     return [figures $log]
 }
 
+# every block bench under base, as a dict of their figures
+proc blocks::run_all {base} {
+    variable benches
+    set figures {}
+    foreach name $benches {
+        dict set figures $name [run $name $base]
+    }
+    return $figures
+}
+
+proc blocks::read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# written under another name and renamed, so that a reader never sees part of it
+proc blocks::put {path text} {
+    set part $path.[pid].part
+    set handle [open $part w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $part $path
+}
+
+# what the block figures of a corner depend on: the header and netlist that signoff wrote for
+# this bench, and the project's block decks and scripts. signoff names the bench in a comment
+# line of the netlist, so comment lines are left out.
+proc blocks::inputs {} {
+    variable root
+    variable benches
+    set text "corner $::env(SIGNOFF_CORNER)\n"
+    set files [list header $::env(SIGNOFF_HEADER) netlist $::env(SIGNOFF_NETLIST)]
+    foreach name $benches {
+        lappend files $name [file join $root bench $name.sp]
+    }
+    lappend files ota1_loop.tcl [file join $root scripts ota1_loop.tcl] blocks.tcl [file join $root scripts blocks.tcl]
+    foreach {label path} $files {
+        append text "== $label\n"
+        foreach line [split [read_text $path] \n] {
+            if {![string match {\**} [string trimleft $line]]} {
+                append text $line \n
+            }
+        }
+    }
+    return $text
+}
+
+# folder of the corner's block benches for the whole run. signoff runs a command bench in
+# OUT/spec/BENCH/CORNER and empties OUT first, so OUT/blocks holds only this run's results.
+# Elsewhere the bench keeps its block benches to itself.
+proc blocks::shared_folder {directory corner inputs} {
+    set directory [file normalize $directory]
+    set spec [file dirname [file dirname $directory]]
+    if {[file tail $spec] eq "spec"} {
+        set base [file join [file dirname $spec] blocks]
+    } else {
+        set base [file join $directory blocks]
+    }
+    return [file join $base [format "%s_%08x" $corner [zlib crc32 $inputs]]]
+}
+
+# figures of the block benches in folder. The caller that creates the folder runs them through
+# runner, which gets the folder and returns their figures, and every other caller waits for
+# them. mkdir is atomic, so only one caller can create it.
+proc blocks::shared {folder inputs runner} {
+    file mkdir [file dirname $folder]
+    if {[catch {exec mkdir -- $folder}]} {
+        return [await $folder $inputs]
+    }
+
+    put [file join $folder inputs] $inputs
+    put [file join $folder owner] [pid]
+    if {[catch {{*}$runner $folder} figures]} {
+        put [file join $folder failed] $figures
+        error $figures
+    }
+    set lines {}
+    dict for {bench values} $figures {
+        dict for {name value} $values {
+            lappend lines "$bench $name $value"
+        }
+    }
+    put [file join $folder figures.txt] [join $lines \n]\n
+    return [record $folder $inputs]
+}
+
+# wait for the run that owns folder; it must end in figures or in a failure
+proc blocks::await {folder inputs} {
+    variable poll_ms
+    variable grace_ms
+    set figures [file join $folder figures.txt]
+    set failed [file join $folder failed]
+    set waited 0
+    while {1} {
+        if {[file exists $figures]} {
+            return [record $folder $inputs]
+        }
+        if {[file exists $failed]} {
+            error "block benches failed in the run that owns $folder: [read_text $failed]"
+        }
+        set owner ""
+        if {[file exists [file join $folder owner]]} {
+            set owner [string trim [read_text [file join $folder owner]]]
+        }
+        if {[string is integer -strict $owner]} {
+            # it may have ended just after the checks above
+            if {![file exists /proc/$owner] && ![file exists $figures] && ![file exists $failed]} {
+                error "process $owner, which owns $folder, ended without figures"
+            }
+        } elseif {$waited > $grace_ms} {
+            error "$folder has had no owner for [expr {$waited / 1000}] s"
+        }
+        after $poll_ms
+        incr waited $poll_ms
+    }
+}
+
+# the record of folder: it must come from the same inputs and hold figures of every block bench
+proc blocks::record {folder inputs} {
+    variable benches
+    if {[read_text [file join $folder inputs]] ne $inputs} {
+        error "$folder holds block figures of other inputs than this run's"
+    }
+    set path [file join $folder figures.txt]
+    set figures {}
+    set number 0
+    foreach line [split [string trimright [read_text $path] \n] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3 || ![regexp {^[-+0-9.eE]+$} [lindex $words 2]]
+            || ![string is double -strict [lindex $words 2]]} {
+            error "$path line $number is not 'bench name value': '$line'"
+        }
+        lassign $words bench name value
+        if {$bench ni $benches} {
+            error "$path line $number names no block bench: '$line'"
+        }
+        dict set figures $bench $name $value
+    }
+    foreach bench $benches {
+        if {![dict exists $figures $bench]} {
+            error "$path holds no figures of $bench"
+        }
+    }
+    return $figures
+}
+
 proc blocks::need {figures name bench} {
     if {![dict exists $figures $name]} {
         error "$bench printed no $name"
@@ -217,23 +374,29 @@ proc blocks::parameters {} {
     set beta2 [dict get $parameters beta2]
     dict unset parameters beta2
 
+    set inputs [inputs]
+    set folder [shared_folder $::env(SIGNOFF_DIR) $::env(SIGNOFF_CORNER) $inputs]
+    set figures [shared $folder $inputs blocks::run_all]
+    set owner [string trim [read_text [file join $folder owner]]]
+    puts stderr "block benches of $::env(SIGNOFF_CORNER) [expr {$owner == [pid] ? "run in" : "read from"}] $folder"
+
     # first integrator: gain over the swing, loop crossover in phi2, slew of the slower side
-    set dc [run ota1_dc]
+    set dc [dict get $figures ota1_dc]
     set gain_db [need $dc gain_min_db ota1_dc]
     set swing [expr {min(abs([need $dc walk_lo_v ota1_dc]), abs([need $dc walk_hi_v ota1_dc]))}]
-    set loop1 [run ota1_loop]
+    set loop1 [dict get $figures ota1_loop]
     set ugf1 [expr {1e6 * [need $loop1 ugf_phi2_mhz ota1_loop]}]
-    set step [run int1_step]
+    set step [dict get $figures int1_step]
     set slew_side [expr {1e6 * min([need $step slew_rise_vus int1_step], [need $step slew_fall_vus int1_step])}]
     set kick [expr {[need $step kick_v int1_step] / [need $step step_v int1_step]}]
 
     # second integrator: dc loop gain and crossover of the differential loop in phi2
-    set loop2 [run ota2_loop]
+    set loop2 [dict get $figures ota2_loop]
     set loop_db [need $loop2 t0_dm_phi2_db ota2_loop]
     set ugf2 [expr {1e6 * [need $loop2 ugf_dm_phi2_mhz ota2_loop]}]
 
     # input-referred noise in band at 105 C, as white noise per sample
-    set noise [run noise]
+    set noise [dict get $figures noise]
     set vn [expr {1e-6 * [need $noise vn_uvrms noise]}]
 
     dict set parameters gain1 [expr {10 ** ($gain_db / 20.0)}]

@@ -31,8 +31,9 @@ proc model::build {dir} {
     return $output
 }
 
-# one run of the compiled testbench in dir; a dict of bits, x1, x2 and the peaks
-proc model::run {dir params stimulus} {
+# one run of the compiled testbench in dir; a dict of bits, x1, x2 and the peaks, or of the bits
+# and the peaks alone where states is 0
+proc model::run {dir params stimulus {states 1}} {
     variable count
     variable stimulus_names
     if {![dict exists $stimulus clocks]} {
@@ -56,11 +57,11 @@ proc model::run {dir params stimulus} {
     }
     close $chan
 
-    return [model::simulate $dir $path [file join $dir $name.bits] [dict get $stimulus clocks]]
+    return [model::simulate $dir $path [file join $dir $name.bits] [dict get $stimulus clocks] $states]
 }
 
 # vvp on a parameter file already written; the bits file must hold every clock
-proc model::simulate {dir path bits clocks} {
+proc model::simulate {dir path bits clocks {states 1}} {
     set program [file join $dir model.vvp]
     if {![file exists $program]} {
         error "model: $program is not built"
@@ -70,7 +71,11 @@ proc model::simulate {dir path bits clocks} {
     }
     file delete $bits
 
-    if {[catch {exec vvp -n $program +params=$path +bits=$bits 2>@1} message options]} {
+    set arguments [list +params=$path +bits=$bits]
+    if {!$states} {
+        lappend arguments +bits_only
+    }
+    if {[catch {exec vvp -n $program {*}$arguments 2>@1} message options]} {
         set status [lindex [dict get $options -errorcode] 0]
         error "model: vvp failed ($status) on $path: [string trim $message]"
     }
@@ -88,9 +93,16 @@ proc model::simulate {dir path bits clocks} {
     if {[llength $lines] != $clocks || $text eq ""} {
         error "model: $bits holds [expr {$text eq "" ? 0 : [llength $lines]}] lines, expected $clocks"
     }
-    set number {-?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?}
-    if {[regexp -line -- "^(?!\\d+ -?1 $number $number\$).*\$" $text bad]} {
-        error "model: $bits line [expr {[lsearch -exact $lines $bad] + 1}] is not 'n v x1 x2': '$bad'"
+    if {$states} {
+        set number {-?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?}
+        set form "\\d+ -?1 $number $number"
+        set fields "n v x1 x2"
+    } else {
+        set form {\d+ -?1}
+        set fields "n v"
+    }
+    if {[regexp -line -- "^(?!$form\$).*\$" $text bad]} {
+        error "model: $bits line [expr {[lsearch -exact $lines $bad] + 1}] is not '$fields': '$bad'"
     }
     if {![regexp {mahsigma_tb: (\d+) clocks, x1_peak (\S+), x2_peak (\S+)} $message -> done peak1 peak2]
         || $done != $clocks} {
@@ -101,15 +113,31 @@ proc model::simulate {dir path bits clocks} {
     set states1 {}
     set states2 {}
     set expected 0
-    foreach {n v x1 x2} $text {
-        if {$n != $expected} {
-            error "model: $bits line [expr {$expected + 1}] holds clock $n"
+    if {$states} {
+        foreach {n v x1 x2} $text {
+            if {$n != $expected} {
+                error "model: $bits line [expr {$expected + 1}] holds clock $n"
+            }
+            lappend result_bits $v
+            lappend states1 $x1
+            lappend states2 $x2
+            incr expected
         }
-        lappend result_bits $v
-        lappend states1 $x1
-        lappend states2 $x2
-        incr expected
+    } else {
+        foreach {n v} $text {
+            if {$n != $expected} {
+                error "model: $bits line [expr {$expected + 1}] holds clock $n"
+            }
+            lappend result_bits $v
+            incr expected
+        }
     }
     file delete $bits
-    return [dict create bits $result_bits x1 $states1 x2 $states2 x1_peak $peak1 x2_peak $peak2]
+
+    set result [dict create bits $result_bits x1_peak $peak1 x2_peak $peak2]
+    if {$states} {
+        dict set result x1 $states1
+        dict set result x2 $states2
+    }
+    return $result
 }

@@ -112,7 +112,7 @@ foreach corner $corners {
             set stimulus [dict create dc 0.0 amplitude [expr {10 ** ($level / 20.0)}] \
                               frequency $frequency fs $fs clocks $clocks]
             if {[catch {
-                set bits [dict get [model::run $folder $parameters $stimulus] bits]
+                set bits [dict get [model::run $folder $parameters $stimulus 0] bits]
                 set result [spectrum::sndr $bits $fs $band $frequency]
             } message]} {
                 fail "$name at $level dBFS, $frequency Hz: $message"
@@ -137,7 +137,7 @@ puts $summary "# dc_fs density_error_pct x1_peak_v x2_peak_v (tt_3v3_27c, 2^14 c
 for {set step 70} {$step <= 100} {incr step} {
     set input [expr {$step / 100.0}]
     set stimulus [dict create dc $input amplitude 0.0 frequency 0.0 fs $fs clocks 16384]
-    if {[catch {model::run $folder $parameters $stimulus} result]} {
+    if {[catch {model::run $folder $parameters $stimulus 0} result]} {
         fail "dc $input: $result"
     }
     set error [dict get [bitstream::density [dict get $result bits] $input] error_pct]

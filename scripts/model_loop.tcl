@@ -36,7 +36,7 @@ proc model_loop::sqnr {folder coefficients} {
     set frequency [spectrum::coherent $fs $clocks $target]
     set stimulus [dict create dc 0.0 amplitude [expr {10 ** ($level / 20.0)}] \
                       frequency $frequency fs $fs clocks $clocks]
-    set run [model::run $folder $parameters $stimulus]
+    set run [model::run $folder $parameters $stimulus 0]
     set result [spectrum::sndr [dict get $run bits] $fs [expr {$fs / 512}] $frequency]
     return [dict get $result sndr_db]
 }

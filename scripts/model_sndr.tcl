@@ -45,7 +45,7 @@ foreach target $targets {
         dict set parameters seed $seed
         incr seed
         if {[catch {
-            set run [model::run $folder $parameters $stimulus]
+            set run [model::run $folder $parameters $stimulus 0]
             set result [spectrum::sndr [dict get $run bits] $fs $band $frequency]
         } message]} {
             blocks::fail $bench "model at $level dBFS, $frequency Hz: $message"
@@ -79,7 +79,7 @@ set stimulus [dict create dc 0.0 amplitude [expr {10 ** ([dict get $peak level] 
                   frequency [dict get $peak frequency] fs $fs clocks $clocks]
 foreach {name set} [list sqnr_ideal_db [model::ideal] sndr_noiseless_db [dict replace $parameters noise1 0.0]] {
     if {[catch {
-        set run [model::run $folder $set $stimulus]
+        set run [model::run $folder $set $stimulus 0]
         set result [spectrum::sndr [dict get $run bits] $fs $band [dict get $peak frequency]]
     } message]} {
         blocks::fail $bench "model for $name: $message"

@@ -9,6 +9,9 @@ namespace eval spectrum {
     variable dc_bins 2
     # fewest band bins that a record must give
     variable least_band 16
+    # Hann weights and twiddle factors, by record length
+    variable windows {}
+    variable twiddles {}
 }
 
 # a driver file of one line per clock, "n v x1 x2", n from 0 and v written
@@ -71,42 +74,122 @@ proc spectrum::read_bits {path} {
     return $bits
 }
 
-# one-sided power per bin, bins 0 to N/2, in units of a full-scale sine's power,
-# so the bins of a sine of amplitude a sum to a^2 (0 dBFS at a = 1).
+# periodic Hann weights of a record of count samples, and the sum of their squares
+proc spectrum::window {count} {
+    variable windows
+    if {![dict exists $windows $count]} {
+        set weights {}
+        set step [expr {2.0 * acos(-1.0) / $count}]
+        set energy 0.0
+        for {set index 0} {$index < $count} {incr index} {
+            set weight [expr {0.5 - 0.5 * cos($step * $index)}]
+            lappend weights $weight
+            set energy [expr {$energy + $weight * $weight}]
+        }
+        dict set windows $count [list $weights $energy]
+    }
+    return [dict get $windows $count]
+}
+
+# exp(-2 pi i m / count) for m from 0 to count - 1, as a flat list of re and im
+proc spectrum::twiddle {count} {
+    variable twiddles
+    if {![dict exists $twiddles $count]} {
+        set roots {}
+        set step [expr {-2.0 * acos(-1.0) / $count}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend roots [expr {cos($step * $index)}] [expr {sin($step * $index)}]
+        }
+        dict set twiddles $count $roots
+    }
+    return [dict get $twiddles $count]
+}
+
+# DFT bins 0 to top of a real record x of N samples, as a flat list of re and im. The record is
+# split into P phases x_r[q] = x[qP + r] of Q samples, with Q the least power of two above top
+# (from 4 to N/2), and X[k] = sum over r of W^(rk) Y_r[k mod Q], with W = exp(-2 pi i / N) and Y_r the Q-point
+# DFT of phase r. Two real phases go through one complex FFT, as its real and imaginary parts.
+proc spectrum::transform {samples top} {
+    set count [llength $samples]
+    set size 4
+    while {$size <= $top && $size < $count / 2} {
+        set size [expr {$size * 2}]
+    }
+    set phases [expr {$count / $size}]
+
+    # phases r and r + 1 in one FFT Z, then Y_r = (Z[k] + Z*[-k]) / 2 and Y_r+1 = (Z[k] - Z*[-k]) / 2i
+    set spectra {}
+    for {set phase 0} {$phase < $phases} {incr phase 2} {
+        set pair {}
+        for {set index $phase} {$index < $count} {incr index $phases} {
+            lappend pair [list [lindex $samples $index] [lindex $samples [expr {$index + 1}]]]
+        }
+        set even {}
+        set odd {}
+        set bins [math::fourier::dft $pair]
+        for {set bin 0} {$bin < $size} {incr bin} {
+            lassign [lindex $bins $bin] re im
+            lassign [lindex $bins [expr {($size - $bin) % $size}]] mirror_re mirror_im
+            lappend even [expr {0.5 * ($re + $mirror_re)}] [expr {0.5 * ($im - $mirror_im)}]
+            lappend odd [expr {0.5 * ($im + $mirror_im)}] [expr {0.5 * ($mirror_re - $re)}]
+        }
+        lappend spectra $even $odd
+    }
+
+    # the phases together, each turned by W^(rk)
+    set roots [twiddle $count]
+    set result {}
+    for {set bin 0} {$bin <= $top} {incr bin} {
+        set at [expr {2 * ($bin % $size)}]
+        set sum_re 0.0
+        set sum_im 0.0
+        set phase 0
+        foreach spectrum $spectra {
+            set turn [expr {2 * (($phase * $bin) % $count)}]
+            set w_re [lindex $roots $turn]
+            set w_im [lindex $roots [expr {$turn + 1}]]
+            set y_re [lindex $spectrum $at]
+            set y_im [lindex $spectrum [expr {$at + 1}]]
+            set sum_re [expr {$sum_re + $w_re * $y_re - $w_im * $y_im}]
+            set sum_im [expr {$sum_im + $w_re * $y_im + $w_im * $y_re}]
+            incr phase
+        }
+        lappend result $sum_re $sum_im
+    }
+    return $result
+}
+
+# one-sided power per bin, bins 0 to top (N/2 unless given), in units of a full-scale sine's
+# power, so the bins of a sine of amplitude a sum to a^2 (0 dBFS at a = 1).
 # Periodic Hann window: a coherent tone fills its own bin and one each side
-proc spectrum::power {samples} {
+proc spectrum::power {samples {top ""}} {
     set count [llength $samples]
     if {$count < 8 || ($count & ($count - 1)) != 0} {
         error "spectrum: record of $count samples, expected a power of two of at least 8"
     }
-
-    set windowed {}
-    set step [expr {2.0 * acos(-1.0) / $count}]
-    set energy 0.0
-    set index 0
-    foreach sample $samples {
-        set weight [expr {0.5 - 0.5 * cos($step * $index)}]
-        lappend windowed [expr {$weight * $sample}]
-        set energy [expr {$energy + $weight * $weight}]
-        incr index
+    set half [expr {$count / 2}]
+    if {$top eq ""} {
+        set top $half
     }
+    if {![string is integer -strict $top] || $top < 0 || $top > $half} {
+        error "spectrum: last bin '$top' must lie between 0 and $half"
+    }
+
+    lassign [window $count] weights energy
+    set windowed [lmap weight $weights sample $samples {expr {$weight * $sample}}]
 
     # 4 / (N sum w^2): Parseval on the window, twice for one side, twice again
     # because a full-scale sine holds 1/2 V^2
     set scale [expr {4.0 / ($count * $energy)}]
-    set half [expr {$count / 2}]
     set bins {}
     set index 0
-    foreach pair [math::fourier::dft $windowed] {
-        lassign $pair re im
+    foreach {re im} [transform $windowed $top] {
         set value [expr {$scale * ($re * $re + $im * $im)}]
         if {$index == 0 || $index == $half} {
             set value [expr {$value / 2}]
         }
         lappend bins $value
-        if {[incr index] > $half} {
-            break
-        }
+        incr index
     }
     return $bins
 }
@@ -137,10 +220,10 @@ proc spectrum::sndr {samples fs band frequency} {
         error "spectrum: tone at $frequency Hz (bin $tone_bin) is too close to DC, bin [expr {$dc_bins + $lobe}] is the lowest"
     }
 
-    set bins [spectrum::power $samples]
+    set top [expr {max($band_bins, $tone_bin + $lobe)}]
+    set bins [spectrum::power $samples $top]
     set signal 0.0
     set noise 0.0
-    set top [expr {max($band_bins, $tone_bin + $lobe)}]
     for {set index $dc_bins} {$index <= $top} {incr index} {
         set value [lindex $bins $index]
         if {abs($index - $tone_bin) <= $lobe} {

@@ -226,6 +226,16 @@ test noise-seed {the same seed repeats its bits and another seed does not} -cons
     list [expr {$first eq $again}] [expr {[dict get $first bits] ne [dict get $other bits]}]
 } -result {1 1}
 
+test bits-only {a run without states gives the same bits and peaks} -constraints built -body {
+    set parameters [dict merge [model::ideal] {gain1 300 tau1 100e-9 slew1 4e6 noise1 1e-3 seed 5}]
+    set stimulus {dc 0.1 amplitude 0.5 frequency 1000.0 fs 1e6 clocks 2048}
+    set full [model::run $work $parameters $stimulus]
+    set bits [model::run $work $parameters $stimulus 0]
+    list [expr {[dict get $full bits] eq [dict get $bits bits]}] \
+        [expr {[dict get $full x1_peak] == [dict get $bits x1_peak]}] \
+        [expr {[dict get $full x2_peak] == [dict get $bits x2_peak]}] [lsort [dict keys $bits]]
+} -result {1 1 1 {bits x1_peak x2_peak}}
+
 # comparator; the decision of clock n is taken on x2 after clock n - 1
 proc decisions {run} {
     set previous 0.0

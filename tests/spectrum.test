@@ -130,6 +130,65 @@ test level-off-bin {half a bin off, the tone bin droops 1.42 dB but the lobe sti
     list [near $peak [expr {10 * log10(2 / 3.0) - 1.424}] 0.05] [near [dict get $result signal_dbfs] -6.02 0.1]
 } -result {1 1}
 
+# bins up to a last one, against the whole FFT of tcllib
+proc reference_power {samples} {
+    global pi
+    set count [llength $samples]
+    set windowed {}
+    set energy 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        set weight [expr {0.5 - 0.5 * cos(2 * $pi * $n / $count)}]
+        lappend windowed [expr {$weight * [lindex $samples $n]}]
+        set energy [expr {$energy + $weight * $weight}]
+    }
+    set bins {}
+    foreach pair [lrange [math::fourier::dft $windowed] 0 [expr {$count / 2}]] {
+        lassign $pair re im
+        lappend bins [expr {4.0 * ($re * $re + $im * $im) / ($count * $energy)}]
+    }
+    lset bins 0 [expr {[lindex $bins 0] / 2}]
+    lset bins end [expr {[lindex $bins end] / 2}]
+    return $bins
+}
+
+proc largest_error {bins reference} {
+    set worst 0.0
+    set largest 0.0
+    foreach value $bins expected [lrange $reference 0 [expr {[llength $bins] - 1}]] {
+        set worst [expr {max($worst, abs($value - $expected))}]
+        set largest [expr {max($largest, $expected)}]
+    }
+    return [expr {$worst / $largest}]
+}
+
+test band-bins {the bins up to a last one equal the whole transform's} -body {
+    set samples [lrange $stream_6 0 4095]
+    set reference [reference_power $samples]
+    set errors {}
+    foreach top {0 1 3 4 5 40 131 255 256 1024 2048} {
+        set bins [spectrum::power $samples $top]
+        lappend errors [llength $bins] [expr {[largest_error $bins $reference] < 1e-12}]
+    }
+    set errors
+} -result {1 1 2 1 4 1 5 1 6 1 41 1 132 1 256 1 257 1 1025 1 2049 1}
+
+test band-bins-unequal {a tone and a smaller one land in their own bins, in both orders} -body {
+    set first [spectrum::power [tones 8192 {0.5 37 0.3 0.05 90 1.1}] 120]
+    set second [spectrum::power [tones 8192 {0.05 37 0.3 0.5 90 1.1}] 120]
+    list [format %.4f [lindex $first 37]] [format %.4f [lindex $first 90]] \
+        [format %.4f [lindex $second 37]] [format %.4f [lindex $second 90]]
+} -result {0.1667 0.0017 0.0017 0.1667}
+
+test band-bins-long {a 2^16 record reads its band as the whole transform does} -body {
+    set reference [reference_power $stream_12]
+    expr {[largest_error [spectrum::power $stream_12 131] $reference] < 1e-12}
+} -result 1
+
+test band-bins-range {a last bin past N/2 or below 0 fails} -body {
+    list [catch {spectrum::power [lrepeat 64 1.0] 33} message] $message \
+        [catch {spectrum::power [lrepeat 64 1.0] -1}]
+} -result {1 {spectrum: last bin '33' must lie between 0 and 32} 1}
+
 # polarity
 test swapped-flagged {the model-format stream of a DC input with inverted bits is flagged} -body {
     list [dict get [bitstream::density [spectrum::read_bits [file join $cases bits_swapped_p050.txt]] 0.5] swapped] \
