@@ -63,6 +63,19 @@ C {lab_pin.sym} 1220 570 0 1 {name=l41 lab=avdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 1220 630 0 1 {name=l43 lab=dn}
 C {lab_pin.sym} 1220 600 0 1 {name=l44 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l45 lab=sb}
+C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=force}
+C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=tl}
+C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=avss}
+T {forced decision: pulls sb down while force is high, and the latch then keeps it
+until clk falls, so a force released in phi1 starts no evaluation} 1290 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 1 {name=l49 lab=rb}
+C {lab_pin.sym} 1580 200 0 0 {name=l50 lab=avss}
+C {lab_pin.sym} 1620 230 0 1 {name=l51 lab=tl}
+C {lab_pin.sym} 1620 200 0 1 {name=l52 lab=avss}
+T {dummy, matches the load of M11 on rb} 1690 190 0 0 0.2 0.2 {}
 T {sb falls when inp is above inn} 0 750 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -570 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -600 -540 0 0 {name=p2 lab=avss}
@@ -71,3 +84,4 @@ C {iopin.sym} -600 -480 0 0 {name=p4 lab=inp}
 C {iopin.sym} -600 -450 0 0 {name=p5 lab=inn}
 C {iopin.sym} -600 -420 0 0 {name=p6 lab=sb}
 C {iopin.sym} -600 -390 0 0 {name=p7 lab=rb}
+C {iopin.sym} -600 -360 0 0 {name=p8 lab=force}

@@ -4,10 +4,10 @@ K {type=subcircuit format="@name @pinlist @symname" template="name=x1"}
 V {}
 S {}
 E {}
-L 4 0 -10 0 130 {}
+L 4 0 -10 0 150 {}
 L 4 0 -10 120 -10 {}
-L 4 120 -10 120 130 {}
-L 4 0 130 120 130 {}
+L 4 120 -10 120 150 {}
+L 4 0 150 120 150 {}
 B 5 -2.5 -2.5 2.5 2.5 {name=avdd dir=inout}
 T {avdd} 5 -6 0 0 0.15 0.15 {}
 B 5 -2.5 17.5 2.5 22.5 {name=avss dir=inout}
@@ -22,5 +22,7 @@ B 5 -2.5 97.5 2.5 102.5 {name=sb dir=inout}
 T {sb} 5 94 0 0 0.15 0.15 {}
 B 5 -2.5 117.5 2.5 122.5 {name=rb dir=inout}
 T {rb} 5 114 0 0 0.15 0.15 {}
+B 5 -2.5 137.5 2.5 142.5 {name=force dir=inout}
+T {force} 5 134 0 0 0.15 0.15 {}
 T {@symname} 10 -30 0 0 0.2 0.2 {}
 T {@name} 10 -45 0 0 0.2 0.2 {}

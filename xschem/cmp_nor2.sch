@@ -1,32 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mid}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M2 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=mid}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=b}
-C {lab_pin.sym} 20 230 0 1 {name=l7 lab=y}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l9 lab=y}
-C {lab_pin.sym} 380 200 0 0 {name=l10 lab=a}
-C {lab_pin.sym} 420 230 0 1 {name=l11 lab=avss}
-C {lab_pin.sym} 420 200 0 1 {name=l12 lab=avss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l13 lab=y}
-C {lab_pin.sym} 780 200 0 0 {name=l14 lab=b}
-C {lab_pin.sym} 820 230 0 1 {name=l15 lab=avss}
-C {lab_pin.sym} 820 200 0 1 {name=l16 lab=avss}
-T {drives the strongarm clock, about 30 fF} 0 300 0 0 0.2 0.2 {}
-C {iopin.sym} -600 -570 0 0 {name=p1 lab=a}
-C {iopin.sym} -600 -540 0 0 {name=p2 lab=b}
-C {iopin.sym} -600 -510 0 0 {name=p3 lab=y}
-C {iopin.sym} -600 -480 0 0 {name=p4 lab=avdd}
-C {iopin.sym} -600 -450 0 0 {name=p5 lab=avss}
