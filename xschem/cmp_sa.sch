@@ -66,14 +66,15 @@ C {lab_pin.sym} 1220 600 0 1 {name=l44 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 200 0 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l45 lab=sb}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=force}
-C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=tl}
+C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=dp}
 C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=avss}
-T {forced decision: pulls sb down while force is high, and the latch then keeps it
-until clk falls, so a force released in phi1 starts no evaluation} 1290 190 0 0 0.2 0.2 {}
+T {forced decision: beside M3, it lets sb fall first while force is high, and the latch
+keeps that state until clk falls, so a force released in phi1 starts no evaluation.
+It ends on dp, not on tl, because tl would float high at -40 C in phi2} 1290 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=M12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l49 lab=rb}
 C {lab_pin.sym} 1580 200 0 0 {name=l50 lab=avss}
-C {lab_pin.sym} 1620 230 0 1 {name=l51 lab=tl}
+C {lab_pin.sym} 1620 230 0 1 {name=l51 lab=dn}
 C {lab_pin.sym} 1620 200 0 1 {name=l52 lab=avss}
 T {dummy, matches the load of M11 on rb} 1690 190 0 0 0.2 0.2 {}
 T {sb falls when inp is above inn} 0 750 0 0 0.2 0.2 {}
