@@ -17,6 +17,11 @@ vrst rst_drive 0 pwl(0 {vdd} 3.2u {vdd} 3.202u 0)
 rrst rst_drive rst 1k
 xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
+* breakpoints 20 ns after each clock edge, just before p1 or p2d rises, restart the time
+* step short where the decision and the select edges are measured
+vmark mark 0 pulse(0 1m 0.52u 1n 1n 499n 1u)
+rmark mark 0 1k
+
 * the rest of each phase line: switch gates of int1 and int2 with wiring
 xl1 p1 avss cparasitic c=600f
 xl2 p1b avss cparasitic c=600f
@@ -56,7 +61,7 @@ xload_dout dout avss cap_cmim w=5.77u l=5.77u
 .control
 set num_threads=1
 save v(supply) v(p1) v(p2d) v(xdut.v) v(dout) v(fbp) v(fbn) v(fbpb) v(fbnb) i(vidd)
-tran 1n 11.6u
+tran 1n 11.6u 0 50n
 
 meas tran vdd find v(supply) at=1u
 let vhalf = 0.5 * vdd

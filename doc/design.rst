@@ -289,12 +289,42 @@ ss_3v0_m40c    +6.9 mV         +10.9 mV        82.8 deg
 ff_3v6_m40c    +5.3 mV         +8.4 mV         82.0 deg
 =============  ==============  ==============  ==========
 
-cmp is a StrongARM latch (tail and pair nmos 4u/0.45u) clocked by p1, two
-equal inverter buffers per side so that the SR latch loads both outputs alike,
-a NAND3 SR latch, a reset hold latch, the select gates and their drivers
-(nmos 6u, pmos 16u). The hold latch keeps the decision at 1 from rsti until
-p2d rises after rsti has fallen, so that reset released in phi1 starts no
-evaluation of an x2 still at zero.
+cmp is a StrongARM latch clocked by p1 directly, one skewed inverter per
+output, an SR latch of two NOR2 gates and two select gates that drive the
+DAC switch gates themselves. It holds 40 transistors, 13 of them in the
+StrongARM. Each of them is evaluated at every time point of a whole-modulator
+transient, so the logic is cut to what the loop needs.
+
+==============================  ===========  ==============================================
+stage                           transistors  sizes and reason
+==============================  ===========  ==============================================
+StrongARM                       13           tail and pair nmos 4u/0.45u, cross-coupled
+                                             nmos and pmos 2u, precharge pmos 1u
+reset pull-down and dummy       (in the 13)  nmos 2u/0.45u from sb to dp on rsti, and an
+                                             equal one held off on the rb side
+skewed inverters                4            pmos 1u/1u, nmos 2u/0.45u, threshold near 0.9 V
+NOR2 SR latch with reset        9            pmos 6u in series, nmos 2u, reset nmos 2u on vb
+select gates (fbpb, fbnb)       8            p2d pmos 16u, data pmos 4u, series nmos 12u
+select drivers (fbp, fbn)       4            pmos 16u, nmos 6u
+output inverter (dout)          2            pmos 2u, nmos 1u
+==============================  ===========  ==============================================
+
+The StrongARM pulls sb low when x2p is above x2n. Each output drives only the
+gate of its own skewed inverter, so both see the same load whatever the latch
+holds, and a StrongARM output that hangs near mid-rail leaves its inverter
+output low. The inverters set the NOR latch through s and r, and v is 1 after
+sb fell. While rsti is high, the reset nmos holds vb low, so the decision is
+1, and the reset pull-down beside the cross-coupled nmos of sb makes sb fall
+first in every phi1. When rsti falls in phi1, the StrongARM stays latched in
+that state until p1 falls, so x2 is first evaluated in the phi1 after a phi2,
+never while it is still at zero. The pull-down ends on dp rather than on the
+tail node, because the tail node would float near avdd in phi2 at -40 C.
+
+The select gates are NAND2 of p2d and v (fbpb) or vb (fbnb). Their series
+nmos of 12u pull 0.4 pF of switch gates and wire down as fast as the 6u of a
+driver, and the p2d pmos of 16u lifts it again when p2d falls. The data pmos
+only holds the line while p2d is high, since v does not change in phi2. One
+driver of nmos 6u and pmos 16u after each gate makes fbp and fbn.
 
 clkgen makes each phase from a NAND of the clock (or its inverse) and a
 feedback line, and sets both of its delays with current-starved ramps. A ramp

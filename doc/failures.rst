@@ -823,3 +823,22 @@ Overload recovery read at the end of the record
   of one input moves a little over a record, so the peaks now carry 10 % of
   margin (32 clocks), and a figure that falls in the last 512 clocks of the
   record is refused as undecided.
+
+Comparator logic
+----------------
+
+Operating point lost with the reset pull-down on the tail node
+  With the logic after the StrongARM cut to 40 transistors, cmp_decide at
+  ff_3v6_m40c found no operating point: gmin stepping, source stepping and the
+  transient operating point all failed, and every node read NaN. The reset
+  pull-down then ran from sb to the tail node tl. In the operating point p1 is
+  low, so the tail is off, and the pull-down, on through rsti, drew tl up to
+  about avdd minus a threshold, where the input pair is cut off as well. tl was
+  left on subthreshold currents alone, which at -40 C are far too small to
+  define it. Each of two scratch changes to the netlist of that run let the
+  operating point converge with dynamic gmin stepping, as the previous cmp did:
+  removing the pull-down and its dummy, and removing the reset nmos of the
+  latch, which shows how little held the solution. The pull-down now ends on
+  dp, which is precharged with sb, so it carries no current in phi2 and tl
+  stays at the input pair's source voltage. cmp_decide then completed at
+  ff_3v6_m40c (margin 499.6 ns, no wrong decision).
