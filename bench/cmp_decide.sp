@@ -93,17 +93,23 @@ while n < 12
   meas tran dout_end find v(dout) at=$&tend
   meas tran fbp_mid find v(fbp) at=$&tsel
   meas tran fbn_mid find v(fbn) at=$&tsel
+  let correct = 1
   if (dout_end > vhalf) ne expect
     let wrong = wrong + 1
+    let correct = 0
   end
   if (fbp_mid > vhalf) ne expect
     let wrong = wrong + 1
+    let correct = 0
   end
   if (fbn_mid > vhalf) eq expect
     let wrong = wrong + 1
+    let correct = 0
   end
 
-  if n > 3
+  * a wrong decision has no edge of v to time, and a measure that finds
+  * nothing would void the run and with it the count of wrong bits
+  if (n > 3) and correct
     if expect
       meas tran t_v when v(xdut.v)=$&vhigh rise=1 td=$&t_p1
     else
@@ -153,9 +159,13 @@ if failed = 0
   let margin_ns = 1e9 * margin_worst
   let idd_ua = 1e6 * supply_avg
   let edge_ns = 1e9 * edge_worst
-  echo "decide_ns = $&decide_ns"
-  echo "margin_ns = $&margin_ns"
   echo "wrong_bits = $&wrong"
+  if wrong = 0
+    echo "decide_ns = $&decide_ns"
+    echo "margin_ns = $&margin_ns"
+  else
+    echo "cmp_decide: no decision time or margin with wrong decisions"
+  end
   echo "select_edge_ns = $&edge_ns"
   echo "cmp_idd_ua = $&idd_ua"
 else

@@ -18,10 +18,10 @@ vrst rst_drive 0 pwl(0 {vdd} 1.2u {vdd} 1.202u 0)
 rrst rst_drive rst 1k
 xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
-* short steps after every clock edge, as in the whole-modulator benches
-.param ramp_grid=1
-.param grid_start=0.5005u
-.include bench/timestep_grid.inc
+* breakpoints 20 ns after each clock edge, just before p1 or p2d rises, restart the time
+* step short where the comparator decides
+vmark mark 0 pulse(0 1m 0.52u 1n 1n 499n 1u)
+rmark mark 0 1k
 
 * the rest of each phase line: switch gates of int1 and int2 with wiring
 xl1 p1 avss cparasitic c=600f
@@ -35,14 +35,14 @@ xl8 p2db avss cparasitic c=600f
 xl9 rsti avss cparasitic c=200f
 xl10 rstib avss cparasitic c=200f
 
-* a bench servo integrates the decisions onto x2: it steps x2 down after a 1 and up
-* after a 0, by 30 mV in the first clock and by 0.75 of the step before in each clock
-* after, so that it reaches 120 mV and ends toggling about the threshold in steps
-* under 1 mV, with mostly alternating decisions as in the loop
-.param start=2.6u first_step=30m ratio=0.75
+* a bench servo integrates the decisions onto x2: it moves x2 down after a 1 and up
+* after a 0, at a rate that falls by ratio in each clock, so that it reaches 120 mV and
+* ends toggling about the threshold in steps of about 0.1 mV, with mostly alternating
+* decisions as in the loop
+.param start=2.6u rate=72m ratio=0.55
 ctrack track 0 1p
 rtrack track 0 1e12
-btrack 0 track i = -1p * first_step / 1u * exp(ln(ratio) * (time - start) / 1u)
+btrack 0 track i = -1p * rate / 1u * exp(ln(ratio) * (time - start) / 1u)
 + * tanh(10 * (2 * v(dout) / v(avdd) - 1)) * u(time - start)
 bx2p x2p_drive 0 v = 1.5 + 0.5 * v(track)
 rx2p x2p_drive x2p 1k
@@ -65,7 +65,7 @@ xload_dout dout avss cap_cmim w=5.77u l=5.77u
 .control
 set num_threads=1
 save v(avdd) v(p1) v(dout) v(x2p) v(x2n)
-tran 1n 21.1u 0 20n
+tran 1n 14.1u 0 50n
 let vhalf = 0.5 * v(avdd)[length(time) - 1]
 
 * the threshold lies between the highest x2 decided 0 and the lowest decided 1 over
@@ -73,8 +73,8 @@ let vhalf = 0.5 * v(avdd)[length(time) - 1]
 let failed = 0
 let high_zero = -1
 let low_one = 1
-let n = 16
-while n < 22
+let n = 9
+while n < 15
   let t_p1 = -1
   meas tran t_p1 when v(p1)=$&vhalf rise=$&n
   if t_p1 < 0
