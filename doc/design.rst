@@ -337,6 +337,40 @@ driver, and the p2d pmos of 16u lifts it again when p2d falls. The data pmos
 only holds the line while p2d is high, since v does not change in phi2. One
 driver of nmos 6u and pmos 16u after each gate makes fbp and fbn.
 
+The testbench cmp_decide drives cmp from the clock generator with x2 at
++-1 mV of alternating sign, the int2 output capacitance on each x2 line and
+0.4 pF on each select line. The decision time runs from p1 at mid-rail to v
+at 90 % (or 10 %) of the supply, and the margin from there to the rise of
+p2d. These figures come from one ``signoff sim`` run of cmp_decide at each
+corner, on the schematic and without mismatch:
+
+=================  ==========  ==========  ==========  ===========  =======
+corner             decision    margin      wrong bits  select edge  current
+=================  ==========  ==========  ==========  ===========  =======
+tt_3v3_27c         1.79 ns     499.3 ns    0           0.68 ns      4.3 uA
+ss_3v0_105c        2.67 ns     498.8 ns    0           1.08 ns      4.1 uA
+ss_3v0_m40c        1.85 ns     499.2 ns    0           0.74 ns      3.9 uA
+ff_3v6_m40c        1.28 ns     499.6 ns    0           0.45 ns      4.7 uA
+ss_3v6_m40c        1.70 ns     499.3 ns    0           0.68 ns      5.1 uA
+ff_3v0_105c        2.08 ns     499.3 ns    0           0.75 ns      3.8 uA
+ss_bcs_3v0_105c    2.56 ns     498.9 ns    0           0.91 ns      3.5 uA
+ff_wcs_3v6_m40c    1.33 ns     499.6 ns    0           0.54 ns      5.4 uA
+=================  ==========  ==========  ==========  ===========  =======
+
+The select edge is the slowest 10 to 90 % edge of the four select lines. With
+the inputs of the StrongARM swapped (the planted fault cmp_inputs_swapped),
+every decision after reset is wrong at dout, fbp and fbn, and cmp_decide
+reads 24 wrong bits at each of the four corners.
+
+cmp_decide limits its time step to 50 ns and restarts it short at
+breakpoints 20 ns after each clock edge, just before p1 or p2d rises. At
+tt_3v3_27c this took 46.7 CPU s (8,290 accepted and 3,128 rejected points)
+against 77.0 CPU s (18,567 and 3,144) with the 1 ns step limit over the whole
+run that the bench had before, and both read the same figures to within
+1 ps and 0.01 %. Most of the points that remain fall in the first 15 ns after
+each clock edge and around the rise of p1 and p2d, where the clock generator
+and the comparator switch.
+
 clkgen makes each phase from a NAND of the clock (or its inverse) and a
 feedback line, and sets both of its delays with current-starved ramps. A ramp
 node is precharged to avdd by a PMOS while its input is low and discharged
@@ -397,22 +431,32 @@ and decision_errors, at +-1 mV, hold the nominal comparator alone.
 
 The testbench cmp_offset runs cmp with the clock generator, the int2 load on
 x2 and the DAC select loads. A bench servo integrates the decisions onto x2,
-stepping it down after a 1 and up after a 0, by 30 mV in the first clock and
-by 0.75 of the step before in each clock after, so it can reach 120 mV. The
-offset is the midpoint between the highest x2 decided 0 and the lowest decided
-1 over the last six of 19 decisions, where the steps are under 1 mV and the
-decisions mostly alternate, as they do in the loop. On the schematic at
-tt_3v3_27c (mV):
+moving it down after a 1 and up after a 0 at a rate of 72 mV/us that falls
+by a factor of 0.55 in each clock, so it can reach 120 mV. The offset is the
+midpoint between the highest x2 decided 0 and the lowest decided 1 over the
+last six of 12 decisions, where the steps fall from about 1.5 mV to 0.08 mV
+and the decisions mostly alternate, as they do in the loop. The time step is
+limited as in cmp_decide. These are the 10 samples of one ``signoff sim`` run
+on the schematic at tt_3v3_27c (mV):
 
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 1       2       3       4       5       6       7       8       9       10
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
-+1.65   -8.20   -6.20   +10.35  -3.44   +24.65  +14.05  +2.44   +3.16   -20.73
++2.84   +19.20  +14.87  -1.87   -1.93   -4.85   -2.86   -3.07   +15.27  +0.41
 ======  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
-The mean is +1.8 mV and the standard deviation 12.7 mV, so the three-sigma
-range is -36.3 to +39.8 mV against +-100 mV. Each sample costs about 70 CPU s.
-Without mismatch the testbench reads +0.03 mV.
+The mean is +3.8 mV and the standard deviation 9.0 mV, so the three-sigma
+range is -23.3 to +30.9 mV against +-100 mV. The brackets between the two
+decisions are 0.07 to 0.15 mV wide. Without mismatch the testbench reads
++0.01 mV.
+
+The servo used to start at 30 mV/us and fall by 0.75 in each clock over 21
+clocks, with the breakpoint grid of the whole-modulator benches. Run on the
+same 10 samples from copies of the run.sp, that deck read every offset
+within 0.09 mV of the values above, at 65 to 72 CPU s a sample (about
+19,200 accepted and 5,000 rejected points) run with ngspice alone. The
+present deck took 40 CPU s on sample 1 in the same way (9,859 accepted and
+3,774 rejected points), and 435 CPU s for the 10 samples in ``signoff sim``.
 
 Current budget
 --------------
@@ -528,10 +572,10 @@ bench              runs  CPU min per run   CPU min in all  timed at
 mod_dc             12    14.4              173             +0.7 FS, tt_3v3_27c 13.9, ss_3v0_m40c 14.4
 startup            7     2.8               19.6            four crossing corners, 2.5 to 2.8
 offset             30    0.52              15.6            tt_3v3_27c, sample 1, int1 schematic
-cmp_offset         10    1.0               10.0            tt_3v3_27c, 10 samples in one signoff sim
+cmp_offset         10    0.73              7.3             tt_3v3_27c, 10 samples in one signoff sim
 ota1_dc            4     1.3               5.1             tt_3v3_27c 1.27, ss_3v0_105c 1.17
 int1_step          4     0.41              1.6             tt_3v3_27c 0.41, ss_3v0_105c 0.36
-cmp_decide         4     1.3               5.2             four crossing corners, 0.8 to 1.3
+cmp_decide         4     0.87              3.2             four corners, 0.73 to 0.87
 clkgen_phases      4     0.75              3.0             four crossing corners, 0.66 to 0.73
 ota1_loop          4     1.0               4.0             four corners, 0.81 to 1.00
 ota2_loop          4     0.5               2.0             four crossing corners, 0.33 to 0.49
@@ -544,7 +588,8 @@ model_sndr         4     6.8               27              tt_3v3_27c, block ben
 model_match        4     97.6              390             ss_3v0_m40c, five transistor runs and the block benches
 model_loop         4     0.09              0.4             tt_3v3_27c, one signoff sim
 fault (int2)       4     0.09              0.4             model_loop at every corner
-total in CI                                about 670
+fault (cmp)        4     0.79              2.8             cmp_decide at every corner
+total in CI                                about 665
 =================  ====  ================  ==============  =====================================
 
 Each 256-clock record was profiled from a copy of the run.sp that signoff
@@ -615,6 +660,23 @@ about 60 % of the cost. Every Newton failure ends a run, because the OSDI
 devices restart a shorter step from the failed iterate, and each change of
 the numerics moved the instants where a longer step crosses a switching
 edge.
+
+The comparator of 40 transistors was compared with the previous one of 69 on
+the same 30.5 us piece, with the ramp clock generator and the breakpoint
+grid. Both runs shared the machine with about eight other simulations, so
+their CPU times are upper bounds:
+
+===========  =========  ===========  ========  ==========  =====
+comparator   equations  time points  rejected  iterations  CPU s
+===========  =========  ===========  ========  ==========  =====
+69 devices   2130       21,928       2,260     66,853      218
+40 devices   1911       21,508       2,068     64,948      205
+===========  =========  ===========  ========  ==========  =====
+
+Both made the same 19 decisions after reset fell, and the states of both
+integrators at each clock edge agree within 0.1 mV. The smaller comparator
+saves about 3 % of the iterations and 6 % of the CPU time, because the
+time points are set by the clock generator and the grid.
 
 model_sndr and model_match were timed with ``signoff sim`` at one corner,
 on the extracted int1. model_match ran beside three mod_dc runs on eight threads, and

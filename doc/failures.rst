@@ -862,3 +862,15 @@ Operating point lost with the reset pull-down on the tail node
   dp, which is precharged with sb, so it carries no current in phi2 and tl
   stays at the input pair's source voltage. cmp_decide then completed at
   ff_3v6_m40c (margin 499.6 ns, no wrong decision).
+
+Planted fault without a count of wrong bits
+  With the inputs of the StrongARM swapped, cmp_decide at every corner gave
+  no figure at all, so the fault cmp_inputs_swapped ended as a failed run
+  rather than a missed row. The bench timed the edge of v after every
+  decision, and after a wrong decision v has no edge to time until a later
+  clock, or none before the end of the run. That measure found nothing, and
+  signoff voids a run in which a failed measure feeds other figures. The
+  bench now times only the decisions that came out right, always prints
+  wrong_bits, and leaves out the decision time and the margin when a
+  decision is wrong. With the fault it reads 24 wrong bits at each of the
+  four corners.
