@@ -17,6 +17,11 @@ vrst rst_drive 0 pwl(0 {vdd} 3.2u {vdd} 3.202u 0)
 rrst rst_drive rst 1k
 xclkgen avdd avss clk rst vbn p1 p1b p1d p1db p2 p2b p2d p2db rsti rstib clkgen
 
+* breakpoints 20 ns after each clock edge, just before p1 or p2d rises, restart the time
+* step short where the decision and the select edges are measured
+vmark mark 0 pulse(0 1m 0.52u 1n 1n 499n 1u)
+rmark mark 0 1k
+
 * the rest of each phase line: switch gates of int1 and int2 with wiring
 xl1 p1 avss cparasitic c=600f
 xl2 p1b avss cparasitic c=600f
@@ -56,7 +61,7 @@ xload_dout dout avss cap_cmim w=5.77u l=5.77u
 .control
 set num_threads=1
 save v(supply) v(p1) v(p2d) v(xdut.v) v(dout) v(fbp) v(fbn) v(fbpb) v(fbnb) i(vidd)
-tran 1n 11.6u
+tran 1n 11.6u 0 50n
 
 meas tran vdd find v(supply) at=1u
 let vhalf = 0.5 * vdd
@@ -88,17 +93,23 @@ while n < 12
   meas tran dout_end find v(dout) at=$&tend
   meas tran fbp_mid find v(fbp) at=$&tsel
   meas tran fbn_mid find v(fbn) at=$&tsel
+  let correct = 1
   if (dout_end > vhalf) ne expect
     let wrong = wrong + 1
+    let correct = 0
   end
   if (fbp_mid > vhalf) ne expect
     let wrong = wrong + 1
+    let correct = 0
   end
   if (fbn_mid > vhalf) eq expect
     let wrong = wrong + 1
+    let correct = 0
   end
 
-  if n > 3
+  * a wrong decision has no edge of v to time, and a measure that finds
+  * nothing would void the run and with it the count of wrong bits
+  if (n > 3) and correct
     if expect
       meas tran t_v when v(xdut.v)=$&vhigh rise=1 td=$&t_p1
     else
@@ -148,9 +159,13 @@ if failed = 0
   let margin_ns = 1e9 * margin_worst
   let idd_ua = 1e6 * supply_avg
   let edge_ns = 1e9 * edge_worst
-  echo "decide_ns = $&decide_ns"
-  echo "margin_ns = $&margin_ns"
   echo "wrong_bits = $&wrong"
+  if wrong = 0
+    echo "decide_ns = $&decide_ns"
+    echo "margin_ns = $&margin_ns"
+  else
+    echo "cmp_decide: no decision time or margin with wrong decisions"
+  end
   echo "select_edge_ns = $&edge_ns"
   echo "cmp_idd_ua = $&idd_ua"
 else

@@ -843,3 +843,34 @@ int1_step without the clock-edge grid
   clock edge, starting at their first clock edge, and no longer include
   bench/timestep_grid.inc. With it, int1_step completed at tt_3v3_27c and
   ss_3v0_105c.
+
+Comparator logic
+----------------
+
+Operating point lost with the reset pull-down on the tail node
+  With the logic after the StrongARM cut to 40 transistors, cmp_decide at
+  ff_3v6_m40c found no operating point: gmin stepping, source stepping and the
+  transient operating point all failed, and every node read NaN. The reset
+  pull-down then ran from sb to the tail node tl. In the operating point p1 is
+  low, so the tail is off, and the pull-down, on through rsti, drew tl up to
+  about avdd minus a threshold, where the input pair is cut off as well. tl was
+  left on subthreshold currents alone, which at -40 C are far too small to
+  define it. Each of two scratch changes to the netlist of that run let the
+  operating point converge with dynamic gmin stepping, as the previous cmp did:
+  removing the pull-down and its dummy, and removing the reset nmos of the
+  latch, which shows how little held the solution. The pull-down now ends on
+  dp, which is precharged with sb, so it carries no current in phi2 and tl
+  stays at the input pair's source voltage. cmp_decide then completed at
+  ff_3v6_m40c (margin 499.6 ns, no wrong decision).
+
+Planted fault without a count of wrong bits
+  With the inputs of the StrongARM swapped, cmp_decide at every corner gave
+  no figure at all, so the fault cmp_inputs_swapped ended as a failed run
+  rather than a missed row. The bench timed the edge of v after every
+  decision, and after a wrong decision v has no edge to time until a later
+  clock, or none before the end of the run. That measure found nothing, and
+  signoff voids a run in which a failed measure feeds other figures. The
+  bench now times only the decisions that came out right, always prints
+  wrong_bits, and leaves out the decision time and the margin when a
+  decision is wrong. With the fault it reads 24 wrong bits at each of the
+  four corners.
