@@ -1,4 +1,4 @@
-cmp_decide comparator decision time and select margin for a 1 mV input of alternating sign
+cmp_decide comparator decision time and select timing for a 1 mV input of alternating sign
 
 vsupply supply 0 {vdd}
 rsupply supply avdd 1
@@ -70,6 +70,8 @@ let vlow = 0.1 * vdd
 let wrong = 0
 let decide_worst = 0
 let margin_worst = 1
+let on_worst = 0
+let off_worst = 1
 let failed = 0
 
 * the first three clocks are in reset and must read 1; from the fourth on v toggles
@@ -128,6 +130,31 @@ while n < 12
         let margin_worst = margin
       end
     end
+
+    * the chosen select, on after p2d rises and off before the next p1
+    let t_on = -1
+    let t_off = -1
+    let t_fall = -1
+    let t_next = -1
+    meas tran t_fall when v(p2d)=$&vhalf fall=1 td=$&t_p1
+    if expect
+      meas tran t_on when v(fbp)=$&vhigh rise=1 td=$&t_p1
+      meas tran t_off when v(fbp)=$&vlow fall=1 td=$&t_p1
+    else
+      meas tran t_on when v(fbn)=$&vhigh rise=1 td=$&t_p1
+      meas tran t_off when v(fbn)=$&vlow fall=1 td=$&t_p1
+    end
+    meas tran t_next when v(p1)=$&vhalf rise=1 td=$&t_fall
+    if (t_on < t_p2d) or (t_off < t_fall) or (t_next < t_off)
+      let failed = failed + 1
+    else
+      if t_on - t_p2d > on_worst
+        let on_worst = t_on - t_p2d
+      end
+      if t_next - t_off < off_worst
+        let off_worst = t_next - t_off
+      end
+    end
   end
   let n = n + 1
 end
@@ -163,6 +190,10 @@ if failed = 0
   if wrong = 0
     echo "decide_ns = $&decide_ns"
     echo "margin_ns = $&margin_ns"
+    let on_ns = 1e9 * on_worst
+    let off_ns = 1e9 * off_worst
+    echo "select_on_ns = $&on_ns"
+    echo "select_off_ns = $&off_ns"
   else
     echo "cmp_decide: no decision time or margin with wrong decisions"
   end

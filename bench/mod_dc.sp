@@ -10,10 +10,10 @@ mod_dc whole modulator, 8 clocks of reset then 256 clocks at a DC input
 
 * supply and ground
 * the supply ramps up from discharged capacitors, because the whole circuit has no
-* operating point that ngspice can find with its latches undecided; the ramp ends
-* off the clock edges, where its corner once stalled the time step
-vsupply supply 0 pwl(0 0 2.2u {vdd})
-rsupply supply avdd 1
+* operating point that ngspice can find with its latches undecided. The pins are
+* driven without a series impedance: the bounce through a bond wire is the row of
+* supply_bounce, and the wire's ringing would set the time step of the whole record
+vsupply avdd 0 pwl(0 0 2.2u {vdd})
 vground avss 0 0
 
 * signal, references and common mode through 1 kOhm

@@ -8,8 +8,9 @@ mod_idd whole modulator supply current over 20 running clocks
 * the supply ramps up from discharged capacitors, because the whole circuit has no
 * operating point that ngspice can find with its latches undecided; the ramp ends
 * off the clock edges, where its corner once stalled the time step
-vsupply supply 0 pwl(0 0 2.2u {vdd})
-rsupply supply avdd 1
+* the pins are driven without a series impedance; the bounce through a bond wire is
+* the row of supply_bounce
+vsupply avdd 0 pwl(0 0 2.2u {vdd})
 vground avss 0 0
 
 * a DC input of 0.26 FS, because at exactly zero every other decision is a tie in x2, where the

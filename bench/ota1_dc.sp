@@ -1,10 +1,11 @@
 ota1_dc OTA1 gain across the output swing, from an integrator walk with the real switches and CMFB
 
 * supply, ground and bias reference
-vsupply supply 0 {vdd}
-rsupply supply avdd 1
+* supply and reference ramp up over 2.2 us, as in the whole-modulator benches: stepped from
+* zero, the bias start-up stopped at ff_3v6_m40c with "timestep too small" at ibias
+vsupply avdd 0 pwl(0 0 2.2u {vdd})
 vground avss 0 0
-iref 0 ibias 5u
+iref 0 ibias pwl(0 0 2.2u 5u)
 
 xbias avdd avss ibias vbp vbpc vbn vbnc vcmi vbcm bias
 

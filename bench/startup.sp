@@ -6,8 +6,9 @@ startup supply ramp from discharged capacitors, common mode of both OTAs after 2
 .include spice/mahsigma.spice
 
 * 10 us ramp from zero, the bias reference with it
-vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply avdd 1
+* the pins are driven without a series impedance; the bounce through a bond wire is
+* the row of supply_bounce
+vsupply avdd 0 pwl(0 0 10u {vdd})
 vground avss 0 0
 iref 0 ibias pwl(0 0 10u 5u)
 

@@ -20,10 +20,10 @@ ff_wcs_3v6_m40c     ff       3.6 V   -40 C   wcs
 Every figure below comes from one ``make crossings`` run on the schematic
 netlists, with int1 as drawn in its schematic (wells of the input pair on
 avdd) and with its estimated wire loads, before the extracted layout was
-named in the models configuration. The two comparator rows are the
+named in the models configuration. The four comparator rows are the
 exception. They come from one ``signoff sim`` run of cmp_decide at each
-crossing corner with the comparator of 40 transistors, which replaced the
-one of that run. Mismatch is left out (``--samples 0``).
+crossing corner with the comparator of 40 transistors and its select pmos of
+4u, which replaced the one of that run. Mismatch is left out (``--samples 0``).
 Every run completed, and every row held at every crossing corner, so no
 crossing case needed a mend or a row of its own.
 
@@ -38,7 +38,9 @@ nonoverlap_max (clkgen)    <= 25 ns  16.66 ns     12.91 ns     13.13 ns         
 phase_lead (clkgen)        >= 3 ns   7.64 ns      7.07 ns      7.01 ns          7.82 ns
 complement_skew (clkgen)   <= 1 ns   0.24 ns      0.28 ns      0.38 ns          0.16 ns
 phase_overlap (clkgen)     <= 0.3 V  0.006 V      0.006 V      0.007 V          0.005 V
-decision_margin (cmp)      >= 100    499.3 ns     499.3 ns     498.9 ns         499.6 ns
+decision_margin (cmp)      >= 100    499.2 ns     499.2 ns     498.9 ns         499.5 ns
+select_on (cmp)            <= 5 ns   2.49 ns      2.12 ns      3.03 ns          1.62 ns
+select_off (cmp)           >= 5 ns   14.56 ns     10.85 ns     10.44 ns         14.95 ns
 decision_errors (cmp)      0         0            0            0                0
 vcmi_range (bias_op)       0.9-1.3   1.186 V      1.067 V      1.186 V          1.070 V
 int1_settling (int1_step)  <= 250    110.7 ns     117.5 ns     121.5 ns         107.9 ns
@@ -84,6 +86,6 @@ Whole input range
 0.1 FS at the four corners of the specification and the four crossing
 corners, 136 records in one ``signoff sim`` of crossings/crossings.toml, and
 writes their table to build/range.rst (scripts/range.tcl). A run that stops
-keeps its row with the time of the stop. At 13 CPU minutes a record the
-sweep needs about 30 CPU hours, so it has not been run, and no figure of it
-is given here.
+keeps its row with the time of the stop. At about 9 CPU minutes a record
+alone and more with the machine shared, the sweep needs about 20 to 30 CPU
+hours, so it has not been run, and no figure of it is given here.

@@ -42,9 +42,13 @@ dout        output     0 to avdd                       bitstream, 1 where the lo
 ==========  =========  ==============================  ===================================================
 
 A density of +1 is +1 V differential at the input. rst must be held for at
-least 8 clocks after the supply is up, and the bitstream is valid from the
-first clock rise after rst falls. dout is stable from 750 ns after each rise
-of clk until the next rise.
+least 8 clocks after the supply is up and must fall while clk is high, and
+the bitstream is valid from the first clock rise after rst falls. rsti
+follows rst in any phase, so a fall while clk is low lets the next rise of p1
+decide on the few microvolts that int2 keeps from its reset, and the first
+bit then follows the comparator's offset rather than the input. The benches
+that hold the whole modulator release rst while clk is high. dout is stable
+from 750 ns after each rise of clk until the next rise.
 
 Operating conditions
 --------------------

@@ -315,8 +315,8 @@ reset pull-down and dummy       (in the 13)  nmos 2u/0.45u from sb to dp on rsti
                                              equal one held off on the rb side
 skewed inverters                4            pmos 1u/1u, nmos 2u/0.45u, threshold near 0.9 V
 NOR2 SR latch with reset        9            pmos 6u in series, nmos 2u, reset nmos 2u on vb
-select gates (fbpb, fbnb)       8            p2d pmos 16u, data pmos 4u, series nmos 12u
-select drivers (fbp, fbn)       4            pmos 16u, nmos 6u
+select gates (fbpb, fbnb)       8            p2d pmos 4u, data pmos 4u, series nmos 12u
+select drivers (fbp, fbn)       4            pmos 4u, nmos 6u
 output inverter (dout)          2            pmos 2u, nmos 1u
 ==============================  ===========  ==============================================
 
@@ -333,9 +333,15 @@ tail node, because the tail node would float near avdd in phi2 at -40 C.
 
 The select gates are NAND2 of p2d and v (fbpb) or vb (fbnb). Their series
 nmos of 12u pull 0.4 pF of switch gates and wire down as fast as the 6u of a
-driver, and the p2d pmos of 16u lifts it again when p2d falls. The data pmos
+driver, and the p2d pmos of 4u lifts it again when p2d falls. The data pmos
 only holds the line while p2d is high, since v does not change in phi2. One
-driver of nmos 6u and pmos 16u after each gate makes fbp and fbn.
+driver of nmos 6u and pmos 4u after each gate makes fbp and fbn. The pmos of
+the gates and drivers were 16u at first, and their charging current was the
+largest step on the supply at the edges of p2d (3.6 mA, 18.1 mV of bounce
+through 1 Ohm and 1 nH at ff_3v6_m40c). At 4u the bounce reads 15.1 mV there
+(supply_bounce, ff_3v6_m40c), and the chosen select is on within 1.3 to
+3.7 ns of p2d and off 11.9 to 13.1 ns before p1 rises (cmp_decide,
+ff_3v6_m40c and ss_3v0_105c).
 
 The testbench cmp_decide drives cmp from the clock generator with x2 at
 +-1 mV of alternating sign, the int2 output capacitance on each x2 line and
@@ -344,20 +350,24 @@ at 90 % (or 10 %) of the supply, and the margin from there to the rise of
 p2d. These figures come from one ``signoff sim`` run of cmp_decide at each
 corner, on the schematic and without mismatch:
 
-=================  ==========  ==========  ==========  ===========  =======
-corner             decision    margin      wrong bits  select edge  current
-=================  ==========  ==========  ==========  ===========  =======
-tt_3v3_27c         1.79 ns     499.3 ns    0           0.68 ns      4.3 uA
-ss_3v0_105c        2.67 ns     498.8 ns    0           1.08 ns      4.1 uA
-ss_3v0_m40c        1.85 ns     499.2 ns    0           0.74 ns      3.9 uA
-ff_3v6_m40c        1.28 ns     499.6 ns    0           0.45 ns      4.7 uA
-ss_3v6_m40c        1.70 ns     499.3 ns    0           0.68 ns      5.1 uA
-ff_3v0_105c        2.08 ns     499.3 ns    0           0.75 ns      3.8 uA
-ss_bcs_3v0_105c    2.56 ns     498.9 ns    0           0.91 ns      3.5 uA
-ff_wcs_3v6_m40c    1.33 ns     499.6 ns    0           0.54 ns      5.4 uA
-=================  ==========  ==========  ==========  ===========  =======
+=================  =========  =========  ==========  ===========  ======  =======  =======
+corner             decision   margin     select on   select off   wrong   select   current
+                                                                  bits    edge
+=================  =========  =========  ==========  ===========  ======  =======  =======
+tt_3v3_27c         1.79 ns    499.3 ns   2.18 ns     12.57 ns     0       1.59 ns  3.9 uA
+ss_3v0_105c        2.67 ns    498.8 ns   3.66 ns     11.85 ns     0       2.66 ns  3.7 uA
+ss_3v0_m40c        1.85 ns    499.2 ns   2.87 ns     11.99 ns     0       2.11 ns  3.6 uA
+ff_3v6_m40c        1.27 ns    499.6 ns   1.33 ns     13.08 ns     0       0.97 ns  4.0 uA
+ss_3v6_m40c        1.70 ns    499.2 ns   2.49 ns     14.56 ns     0       1.89 ns  4.5 uA
+ff_3v0_105c        2.08 ns    499.2 ns   2.12 ns     10.85 ns     0       1.50 ns  3.3 uA
+ss_bcs_3v0_105c    2.56 ns    498.9 ns   3.03 ns     10.44 ns     0       2.19 ns  3.1 uA
+ff_wcs_3v6_m40c    1.33 ns    499.5 ns   1.62 ns     14.95 ns     0       1.18 ns  4.7 uA
+=================  =========  =========  ==========  ===========  ======  =======  =======
 
-The select edge is the slowest 10 to 90 % edge of the four select lines. With
+The select on time runs from p2d at mid-rail to the chosen select (fbp or fbn)
+at 90 % of the supply, and the select off time from its fall to 10 % to the
+next rise of p1. The select edge is the slowest 10 to 90 % edge of the four
+select lines. With
 the inputs of the StrongARM swapped (the planted fault cmp_inputs_swapped),
 every decision after reset is wrong at dout, fbp and fbn, and cmp_decide
 reads 24 wrong bits at each of the four corners.
@@ -488,8 +498,10 @@ x2 from the rise of p1. In phi2 the top plates go to the summing nodes (p2)
 and the bottom plates to refp or refn through fbp and fbn, which are p2d gated
 with the decision. The non-overlap from p1d falling to p2 rising, and from
 p2d to p1, is at least 8 ns at ff_3v6_m40c and at most 25 ns at ss_3v0_105c.
-Early phases lead delayed ones by at least 3 ns. The decision must be valid at
-fbp and fbn at least 100 ns before p2d rises.
+Early phases lead delayed ones by at least 3 ns. The decision must be latched
+at least 100 ns before p2d rises, the chosen select (fbp or fbn) must be on
+within 5 ns of p2d, and it must be off at least 5 ns before p1 rises, ahead of
+the input switches on p1d.
 
 Bit density
 -----------
@@ -619,30 +631,95 @@ offset, sample 1               7,260        23,841      48.0   6,462        21,5
 Before, offset ran the extracted int1 with four clocks of reset, and after,
 the int1 schematic with three.
 
-=========================  ===============  ===============
-record (int1 extracted)    tt_3v3_27c       ss_3v0_m40c
-                           +0.7 FS          0 FS
-=========================  ===============  ===============
-CPU time                   13.2 min         12.8 min
-circuit equations          2114             2114
-time points                165,593          163,775
-of them rejected           21,403           21,254
-accepted points a clock    539              533
-Newton iterations          536,641          537,813
-iterations a point         3.24             3.28
-device load                76 %             76 %
-LU factorisation           17 %             17 %
-=========================  ===============  ===============
+Each whole-modulator record drives avdd at the pins from the bench supply,
+without the 1 Ohm of the earlier decks. The bounce through a bond wire is the
+row of supply_bounce, and the wire's ringing (or the 0.1 ns pole of 1 Ohm
+into the top's 100 pF) would set the time step of the whole record. The
+breakpoint grid of bench/timestep_grid.inc stays, because the ramps of
+clkgen need it in every clock (doc/failures.rst, Cost of the record with the
+supply at the pins).
+
+One record was run under GNU time from a copy of the deck that model_match
+writes, with ``rusage all`` after its tran line, the two records side by
+side on the eight-core machine with nothing else running. The before columns
+are the deck of commit a9abe81 (1 Ohm supply, comparator of 69 transistors),
+the after columns the present one (pins driven directly, comparator of 40
+transistors with its select pmos of 4u). In the sign-off of the five inputs
+at four corners (``signoff sim`` of model_match, one corner at a time, five
+records side by side, select pmos still at 16u) the 20 records and the
+block benches took 267.3 CPU minutes, about 12.7 a record, and every record
+completed.
+
+=========================  ===============  ===============  ===============  ===============
+record (int1 extracted)    tt_3v3_27c       tt_3v3_27c       ss_3v0_m40c      ss_3v0_m40c
+                           +0.7 FS, before  +0.7 FS, after   0 FS, before     0 FS, after
+=========================  ===============  ===============  ===============  ===============
+CPU time                   13.2 min         12.2 min         12.8 min         12.5 min
+circuit equations          2114             1910             2114             1910
+time points                165,593          158,152          163,775          156,966
+of them rejected           21,403           18,660           21,254           18,883
+accepted points a clock    539              521              533              516
+Newton iterations          536,641          508,009          537,813          510,088
+iterations a point         3.24             3.21             3.28             3.25
+device load                76 %             78 %             76 %             78 %
+LU factorisation           17 %             14 %             17 %             14 %
+=========================  ===============  ===============  ===============  ===============
+
+The first 32 decisions after reset at tt_3v3_27c were compared with 43.5 us
+of the deck of commit 6ba41f3 (1 Ohm supply, comparator of 69 transistors).
+At -0.7 and +0.7 FS they are the same bits, with x2 before each clock rise
+within 0.03 and 0.14 mV. At 0 FS the loop brings x2 to zero every fourth
+clock (-125, -62.5, +62.5 and 0 mV), where the comparator's own offset of a
+few tens of microvolts decides. There the comparator of 69 transistors
+decided -1 at -0.01 mV and the present one +1 at -0.03 mV, so the two
+bitstreams run the same four-clock pattern from a different start. The
+density error at 0 FS reads 0.0000 % at every corner in the present records
+(model_match). The present comparator with the
+1 Ohm supply made the same bits as with the pins driven directly.
+
+The window profile below counts the accepted points of the first 30.5 us of
+the same deck after the first clock rise that follows reset (18 clocks), by
+time after each clock edge (scripts/profile.tcl). The nodes named are those
+whose summed voltage change is largest in each window, from a run that saved
+every node over four edges from 20.5 us at tt_3v3_27c. The last column is
+the diagnostic with clkgen's phases replaced by pulse sources at its tt
+timing (1 ns edges through 200 Ohm) and no grid, which the product never
+uses.
+
+==============  =============  =============  ============  ==================================================
+window after    tt_3v3_27c     ss_3v0_m40c    phase         nodes that move most
+each edge       +0.7 FS        0 FS           sources
+                rise / fall    rise / fall    rise / fall
+==============  =============  =============  ============  ==================================================
+0 to 5 ns       39.9 / 45.1    40.0 / 44.0    26 / 34       clock input, NAND core of clkgen (n1b), p1 and its
+                                                            drivers, StrongARM (s, sb, dn)
+5 to 10 ns      47.1 / 37.0    50.1 / 37.0    2 / 3         lead ramps into their inverters (ly1, ly2), p1d,
+                                                            p2d and their complements, select lines fbp, fbpb
+10 to 20 ns     34.9 / 35.0    31.9 / 32.0    37 / 25       non-overlap ramps nr1 and nr2 falling
+20 to 30 ns     74.4 / 76.4    74.2 / 77.0    46 / 49       fb1 and fb2 as the ramps cross, lead ramps
+                                                            lr1 and lr2 reset, the next phase rises
+30 to 50 ns     28.2 / 28.1    28.4 / 28.7    7 / 7         non-overlap ramps recharging
+50 to 100 ns    11.3 / 11.7    11.5 / 11.6    3 / 5         integrator outputs settling
+100 to 500 ns   20.1 / 20.3    20.1 / 20.1    9 / 9         none above 20 mV
+points a clock  509.5          506.6          about 260
+==============  =============  =============  ============  ==================================================
+
+The clock generator's ramps and the grid that they need make up about half
+of the points. The rest of the circuit alone, with phase sources and no
+grid, needs about 260 points a clock, which would put a record near 5 CPU
+minutes. Every Newton failure ends a run, because the OSDI devices restart a
+shorter step from the failed iterate, and a ramp that crosses the threshold
+of a gate while the step is long is where the runs without the grid
+stopped.
 
 The changes tried against this cost were compared on the first 30.5 us of
 the same deck at tt_3v3_27c, +0.7 FS, and then at the other corners. They are
-recorded with their stops in doc/failures.rst. None was kept, so the record
-costs what the table gives.
+recorded with their stops in doc/failures.rst.
 
 ===============================================  ===========  ==========  =====  ==========================================
 deck                                             time points  iterations  CPU s  outcome
 ===============================================  ===========  ==========  =====  ==========================================
-landed (ramp clkgen, breakpoint grid)            21,931       66,857      100    completed
+landed at a9abe81 (ramp clkgen, grid, 1 Ohm)     21,931       66,857      100    completed
 KLU                                              21,933       66,862      87     records at ss_3v0_m40c, +-0.35 FS stopped
 KLU, grid without its tail                       20,030       62,659             -0.35 FS at ss_3v0_m40c stopped
 KLU, grid without its tail, 50 ns step limit     19,388       61,393             0 FS at ss_3v0_m40c stopped
@@ -650,17 +727,19 @@ no grid                                                                         
 supply-ramp grid alone                                                           stopped at 4.02 us
 inverter-chain clkgen, no grid                   14,129       55,398      88     stopped at ss_3v0_105c and ff_3v6_m40c
 chain clkgen, smooth step limit                  19,365       64,813      113    stopped at ff_3v6_m40c
-ideal phases, grid (diagnostic)                  20,474       55,336      60     completed
-ideal phases, no grid (diagnostic)               9,285        30,537      35     completed
+comparator of 40 transistors, 1 Ohm              21,508       64,948             completed
+pins driven directly (kept)                      19,381       64,499             completed, 19,261 at ss_3v0_m40c, 0 FS
+pins driven directly, grid in the ramp windows   18,039                          completed, 17,830 at ss_3v0_m40c, 0 FS
+pins driven directly, no grid                                                    stopped at 1.717 us
+pins driven directly, grid to 11.5 us                                            stopped at 12.018 us
+phase sources, grid (diagnostic)                 20,474       55,336      60     completed
+phase sources, no grid, 1 Ohm (diagnostic)       9,285        30,537      35     completed; ff_3v6_m40c +0.35 FS stopped
+phase sources, no grid, 1 Ohm and 1 nH           28,296                          completed
+phase sources, no grid, pins driven directly     8,243        32,047             completed
 ===============================================  ===========  ==========  =====  ==========================================
 
 CPU seconds are left out where the runs shared the machine with more than
-eight others. With ideal phases and no grid the rest of the circuit costs
-about 5 CPU minutes a record, so the grid and the clock generator make up
-about 60 % of the cost. Every Newton failure ends a run, because the OSDI
-devices restart a shorter step from the failed iterate, and each change of
-the numerics moved the instants where a longer step crosses a switching
-edge.
+eight others.
 
 The comparator of 40 transistors was compared with the previous one of 69 on
 the same 30.5 us piece, with the ramp clock generator and the breakpoint

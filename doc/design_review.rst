@@ -10,7 +10,12 @@ The ramp clock generator that replaced its rhigh delays was given to one more
 reviewer who had no part in it and got only the specification and the changed
 design (C1 and C2). That reviewer found no fault in the circuit and two in its
 testbench. R12 to R16 came from a fresh review of the built design. R15 and
-R16 close two gaps in the verification of the drawn int1.
+R16 close two gaps in the verification of the drawn int1. R17 to R21 came
+from a fresh review of the cost of the proof. The comparator of 40
+transistors went to one more reviewer who got only the specification and
+the changed design (L1 to L4). That reviewer found no fault in its
+decisions, latch, start-up or offset, one in its supply current and three
+in its checks and documents.
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +242,10 @@ R16 close two gaps in the verification of the drawn int1.
        landed deck completes, so none was kept
      - the profile of mod_dc at tt_3v3_27c, +0.7 FS and ss_3v0_m40c, 0 FS,
        and the CI run
-     - not repaired: the record still costs 13.2 CPU minutes alone and
-       16 to 20 with the machine full, and CI stays above its time; the
-       cost is listed in signoff/pending
+     - not repaired: the record costs 12.2 CPU minutes at tt_3v3_27c,
+       +0.7 FS and 12.5 at ss_3v0_m40c, 0 FS (13.2 and 12.8 before), and
+       CI stays above its time; three more attempts (R18) are recorded, and
+       the cost is listed in signoff/pending
    * - R14
      - the model leaves every mechanism but noise ideal, so the sndr row
        restates the noise row and the -97 dBc budget for distortion and
@@ -286,3 +292,133 @@ R16 close two gaps in the verification of the drawn int1.
        ff_3v6_m40c); signoff/int1.toml passes with the patch, LVS included;
        about 4.2 CPU minutes with the rebuild (int1_step, patched int1
        extracted, four corners)
+   * - R17
+     - mod_dc ran 0 and +-0.7 FS at four corners in the sign-off run, and
+       model_match ran the same deck again at -0.7, -0.35, 0, +0.35 and
+       +0.7 FS at the same corners, so 12 of the 32 whole-modulator records
+       simulated operating points a second time
+     - CI over its time
+     - model_match prints for each of its five inputs the figures that the
+       mod_dc reduction prints (density error, int1 and int2 peaks, the
+       waveform headroom and the int1 side swing), and the worst of them;
+       the rows density_tt, density, int1_swing, int2_swing and the
+       waveform rows read them, and mod_dc moved to crossings/crossings.toml
+       for make run, make crossings and make range
+     - model_match at every corner, five inputs
+     - every record completed (signoff sim of model_match, four
+       corners, int1 extracted): worst density error 0.0194 % FS
+       (tt_3v3_27c, -0.35 FS), int1 0.7748 V, int2 0.3710 V, headroom
+       1.0824 V and int1 side 0.4242 V, against 0.0145 %, 0.7748 V,
+       0.3708 V, 1.083 V and 0.4239 V over the three inputs of the earlier
+       CI run; CI holds 20 records instead of 32
+   * - R18
+     - without the breakpoint grid no clock generator reached the record
+       budget, and even with phase sources in place of clkgen two of the 20
+       operating points stopped at avdd, the node between the bench's 1 Ohm
+       and the top's 100 pF
+     - CI over its time
+     - the whole-modulator benches (model_match and mod_dc, mod_idd,
+       startup) and the block benches drive avdd at the pins, since the
+       bounce through a bond wire is the row of supply_bounce; with phase
+       sources (a diagnostic only) the piece then completes without the
+       grid at 260 points a clock, but the ramp clkgen, with or without a
+       Schmitt-like feedback, still stops without the grid in every clock,
+       so the grid stays (doc/failures.rst, Cost of the record with the
+       supply at the pins)
+     - the window profile of the design page, model_match at every corner,
+       mod_idd, startup
+     - repaired for the supply (every record completes); not repaired for
+       the cost: one record costs 12.2 CPU minutes at tt_3v3_27c,
+       +0.7 FS and 12.5 at ss_3v0_m40c, 0 FS against 5, and stays in
+       signoff/pending; the 20 records of model_match, mod_idd (196.9 to
+       205.8 uA) and startup (at most 12.2 mV, 14.4 mV with mismatch)
+       completed at every corner (signoff sim)
+   * - R19
+     - ota1_dc and int1_step carried the 245-period supply-ramp grid and
+       held reset to 8.7 us, and int1_step held a 2 ns step through the
+       whole run for one measured phase
+     - CI over its time
+     - the clock starts once the bias is up, each bench carries breakpoints
+       after its own clock edges only, and int1_step limits its step in the
+       measured phi2; the supply and the reference current ramp together
+       over 2.2 us, because a stepped supply stopped the bias start-up at
+       ff_3v6_m40c
+     - ota1_dc, int1_step and offset at every corner
+     - points at tt_3v3_27c 32,752 to 24,125 (ota1_dc), 16,046 to 6,959
+       (int1_step), 7,260 to 6,462 (offset sample 1); with the supply and reference ramped together,
+       int1_step read 130.7 ns at ff_3v6_m40c and 150.1 ns at ss_3v0_m40c,
+       and ota1_dc 76.72 dB and 76.26 dB (signoff sim)
+   * - R20
+     - int2_cs2b_label reran model_sndr at four corners, about 27 CPU
+       minutes, for a slip that only moves loop coefficients which the model
+       reads from the netlist
+     - CI over its time
+     - the bench model_loop reads a1, a2 and a2 c2 from the simulated
+       netlist and runs the model with ideal blocks (row loop_sqnr, at
+       least 95 dB); the fault is aimed at it
+     - model_loop and the fault int2_cs2b_label at every corner
+     - 100.4 dB ideal loop; with the fault about -4 dB (unstable loop), so
+       loop_sqnr fails
+   * - R21
+     - cmp_decide held a 1 ns step over its whole 11.6 us, and offset ran
+       its 30 samples on the extracted int1 where its row is defined on the
+       schematic
+     - CI over its time
+     - cmp_decide limits its step to 50 ns with breakpoints 20 ns after each
+       clock edge, and offset runs the int1 schematic, as the README and
+       the datasheet say
+     - cmp_decide at every corner, offset with 30 samples
+     - cmp_decide 77.0 to 46.7 CPU s at tt_3v3_27c with the same figures
+       within 1 ps and 0.01 %; offset reads
+       the int1 schematic in the README and the datasheet
+   * - L1
+     - supply_bounce at ff_3v6_m40c read 18.1 mV against 20 mV with the
+       comparator of 40 transistors; at the fall of p2d the select gates and
+       drivers drew a 3.6 mA peak, more than clkgen's 2.0 mA
+     - margin
+     - the p2d pmos of the select gates and the pmos of the select drivers
+       cut from 16u to 4u
+     - supply_bounce at every corner, cmp_decide at every corner and the
+       crossings
+     - 15.1 mV at ff_3v6_m40c (supply_bounce); the chosen select is on
+       within 1.3 ns (ff_3v6_m40c) to 3.7 ns (ss_3v0_105c) of p2d; supply_bounce at the other
+       corners is read in the CI run
+   * - L2
+     - decision_margin times v to the rise of p2d and reads about 499 ns at
+       every corner, so it cannot fail, and the timing rule that the
+       decision be valid at fbp and fbn 100 ns before p2d cannot hold, since
+       the selects are p2d gated; the select timing had no row
+     - check missing
+     - cmp_decide measures the chosen select from p2d rising to 90 % of the
+       supply and from its fall to 10 % to the next rise of p1; the rows
+       select_on (at most 5 ns) and select_off (at least 5 ns) hold them,
+       and decision_margin and the timing rule now name the latched decision
+     - cmp_decide at every corner and the crossings
+     - select_on 1.33 ns and select_off 13.08 ns at ff_3v6_m40c, 3.66 ns and
+       11.85 ns at ss_3v0_105c; at the other corners and the
+       crossings 1.62 to 3.03 ns and 10.44 to 14.95 ns (cmp_decide,
+       schematic)
+   * - L3
+     - rst released while clk is low (3.2 us in a loop of int2, cmp, clkgen
+       and bias at tt_3v3_27c) lets the first p1 decide on int2's reset
+       residue of +0.04 to +0.08 mV, so with a -1 mV offset the first bit is
+       0 instead of the forced 1 and x2 goes to +175 mV instead of -75 mV;
+       released in phi1, the first evaluated x2 is -72 mV as intended
+     - first bit
+     - the datasheet, the README and the note in cmp.sch ask for rst to fall
+       while clk is high, as every bench of the whole modulator does (rst at
+       x.7 us, 0.2 us after a clock rise); in the review's loop run the
+       modulator recovered from the wrong first bit, so no latch on rst was
+       added
+     - the benches of the whole modulator
+     - not a circuit change; the condition is stated in the ports section
+   * - L4
+     - the datasheet gave the comparator offset of the previous comparator
+       (47.2 mV at three sigma) and the README the supply bounce of an
+       earlier commit
+     - stale figures
+     - the datasheet table and the README figures are taken from the
+       clean-clone run of .ci/run
+     - .ci/run
+     - the tables of the datasheet and the README figures come from the
+       clean-clone run of .ci/run

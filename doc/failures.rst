@@ -788,6 +788,58 @@ Decoupling in the top
   3.0265 us under the trimmed grid of attempt 3 above and completed under the
   full grid, which the records keep.
 
+Cost of the record with the supply at the pins, three more attempts
+  These attempts were compared on the first 30.5 us of mod_dc at
+  tt_3v3_27c, +0.7 FS (and 0 FS at ss_3v0_m40c), int1 extracted, with the
+  comparator of 40 transistors and ``rusage all``. The deck as it stood
+  took 21,508 time points through the 1 Ohm supply resistor. Phase sources
+  in place of clkgen (pulses at its tt timing, 1 ns edges through 200 Ohm)
+  served as a diagnostic only.
+
+  1. The supply through a package. With phase sources and no grid, the
+     1 Ohm resistor into the top's 100 pF stopped the run at ff_3v6_m40c,
+     +0.35 FS at 17.0 us ("timestep too small" at avdd). 1 Ohm with 1 nH
+     completed it, but the wire's ringing set the step and cost 28,296
+     points (9,146 rejected) against 18,224 with the pins driven directly.
+     The records now drive avdd at the pins, and the bond wire stays in
+     supply_bounce, which holds the bounce.
+  2. The real clock generator without the grid, with the pins driven
+     directly. The ramp clkgen stopped at 1.717 us at tt_3v3_27c ("trouble
+     with node inp"), 217 ns after the clock rise in the supply ramp, while
+     the ramp nodes nr1 and nr2 fell through the thresholds of the inverters
+     that drive the NAND core as the bias came up. With 1 pF at each input
+     it stopped at the same instant, and a 1 ns step limit passed it. With
+     the clock started at 2.5 us the run stopped at 3.5 us. With the grid
+     kept through the supply ramp and reset (to 11.5 us), it stopped 18 ns
+     after the first clock edge without it (12.018 us at tt_3v3_27c, 11.518
+     us at ss_3v0_m40c, 0 FS), so the ramps need the grid in every clock,
+     not only in the start-up. Two variants with larger drivers, one with a
+     positive feedback device on each ramp so that it switches like a
+     Schmitt trigger (62 transistors), stopped between 1.3 and 1.46 us. With
+     phase sources and the pins driven directly the same piece completed
+     with 8,243 points at a 20 ns step limit and 7,312 at 200 ns, and at
+     ss_3v0_m40c, 0 FS with 7,694 points and 31,733 iterations, against
+     19,522 and 66,370 with the grid. So the rest of the circuit needs about
+     260 points a clock, and the ramps of clkgen cost the other half of the
+     record.
+  3. A smaller grid. With the pins driven directly and the full grid the
+     piece took 19,381 points at tt_3v3_27c (510 a clock) and 19,261 at
+     ss_3v0_m40c. The grid cut to the windows where the ramps cross
+     (4.5 to 10.5 ns and 16.5 to 28.5 ns after each edge, at 0.75 ns)
+     took 18,039 and 17,830, 7 % less, because each breakpoint costs about
+     five short steps whether or not the circuit moves. KLU took more than
+     five times as long on the same piece, itl4 of 10, 20 and 60 gave the
+     same points (the rejections are truncation errors, not failed Newton
+     solves), and phases packed closer in each half-period saved nothing
+     (268 points a clock).
+
+  Kept: the pins driven directly, with the full grid, 19,381 points and
+  64,499 iterations on the piece at tt_3v3_27c against 21,508 and 64,948
+  through 1 Ohm. The grid is the price of clkgen's ramps. A clock generator without ramps would need a long
+  chain of fast stages for 8 ns of non-overlap at ff_3v6_m40c, and the chain
+  of long-channel inverters tried before stopped as well. The record cost
+  stays in signoff/pending with its best figure.
+
 Model
 -----
 
@@ -843,6 +895,15 @@ int1_step without the clock-edge grid
   clock edge, starting at their first clock edge, and no longer include
   bench/timestep_grid.inc. With it, int1_step completed at tt_3v3_27c and
   ss_3v0_105c.
+
+Bias start-up stopped by a stepped supply
+  With the clock started late, int1_step at ff_3v6_m40c stopped at 0.766 us
+  with "timestep too small" at ibias, in the start-up of the bias. The supply
+  then stepped up through 1 Ohm and the reference current switched on at
+  once. ota1_dc, int1_step and offset now ramp the supply at the pins and the
+  reference current together over 2.2 us, as the whole-modulator benches do.
+  int1_step then read 130.7 ns at ff_3v6_m40c and 150.1 ns at ss_3v0_m40c,
+  and ota1_dc 76.72 dB and 76.26 dB.
 
 Comparator logic
 ----------------

@@ -14,7 +14,8 @@ C {lab_pin.sym} 300 100 0 0 {name=l11 lab=sb}
 C {lab_pin.sym} 300 120 0 0 {name=l12 lab=rb}
 C {lab_pin.sym} 300 140 0 0 {name=l1 lab=rsti}
 T {reset forces the decision to 1 in every phi1, and the latched strongarm holds it
-to the end of the phase in which rsti falls, so x2 is first evaluated after a phi2} 300 -60 0 0 0.2 0.2 {}
+to the end of the phi1 in which rsti falls, so x2 is first evaluated after a phi2;
+rst must fall while clk is high, since a fall in phi2 lets p1 evaluate int2's reset residue} 300 -60 0 0 0.2 0.2 {}
 C {cmp_skew.sym} 300 300 0 0 {name=xsb1}
 C {lab_pin.sym} 300 300 0 0 {name=l13 lab=sb}
 C {lab_pin.sym} 300 320 0 0 {name=l14 lab=s}

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=y}
-T {a lifts the 0.4 pF select line in about 1 ns when the phase falls} 90 -10 0 0 0.2 0.2 {}
+T {a lifts the 0.4 pF select line in under 3 ns when the phase falls; 16u stepped the supply by 3.6 mA} 90 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=avdd}

@@ -59,9 +59,11 @@ the cells.spice of each run holds the flat extracted int1.
 
 Rows of the project's own guard the clock phases (non-overlap 8 to 25 ns,
 lead of at least 3 ns, complement skew under 1 ns, no overlap from the supply
-ramp on), the bias (vcmi 0.9 to 1.3 V), the comparator (selects valid at
-least 100 ns before p2d, no wrong decision at +-1 mV, offset with mismatch)
-and the integrator waveforms (at least 0.5 V from either rail, each int1
+ramp on), the bias (vcmi 0.9 to 1.3 V), the comparator (decision latched at
+least 100 ns before p2d, the chosen DAC select on within 5 ns of p2d and off
+at least 5 ns before p1, no wrong decision at +-1 mV, offset with mismatch),
+the supply bounce through a bond wire (at most 20 mV), the ideal loop with
+the simulated capacitors (at least 95 dB) and the integrator waveforms (at least 0.5 V from either rail, each int1
 output within the +-0.7 V over which ota1_dc measures its gain). The
 waveforms stay at least 1.083 V from either rail and each int1 output within
 0.424 V of vcm. Items not met are listed with their reasons in
@@ -113,8 +115,9 @@ floorplan.
 | rst | input | 0 to avdd, high active | clears both integrators and forces the decision to +1 |
 | dout | output | 0 to avdd | bitstream, 1 where x2 >= 0 and the loop feeds back +1 V |
 
-Hold rst for at least 8 clocks after the supply is up. The bitstream is valid
-from the first clock rise after rst falls.
+Hold rst for at least 8 clocks after the supply is up and release it while
+clk is high. The bitstream is valid from the first clock rise after rst
+falls.
 
 ## Use
 
