@@ -78,11 +78,11 @@ own, with its limit and the worst figure at each corner over the inputs and
 samples that the row covers. It is written by ``make datasheet`` from the
 values of the sign-off run (`signoff run signoff/mahsigma.toml` and
 `signoff run signoff/int1.toml`, run by .ci/run on a clean clone at commit
-a9abe81). The mismatch rows (offset, cmp_offset and cm_startup_mismatch) are
+0ea0ebb). The mismatch rows (offset, cmp_offset and cm_startup_mismatch) are
 given at tt_3v3_27c in the text, because the table reads a single value per
-corner: offset 1.940 mV at three sigma over 30 samples, cmp_offset 47.2 mV
-at three sigma over 10 samples against +-100 mV, and cm_startup_mismatch
-12.2 mV. The view column says what was simulated. In the models
+corner: offset -1.957 to +1.506 mV as the mean minus and plus three sigma
+over 30 samples on the int1 schematic, cmp_offset -23.3 to +31.0 mV over
+10 samples against +-100 mV, and cm_startup_mismatch 11.8 mV. The view column says what was simulated. In the models
 configuration int1 is the netlist that Magic extracts from its layout
 (capacitance only, parallel pieces merged), and int2, cmp, clkgen and bias are
 their schematics with estimated wire loads. The noise row is defined on the
@@ -93,10 +93,9 @@ and model_match compares the model with the transistor modulator.
 .. include:: datasheet_rows.rst
 
 Every row is met at every corner that it covers. The stretch row offset
-reads the 30 mismatch samples on the extracted int1, after four clocks of
-reset, so that the common-mode loop of int1 has settled from the start-up
-before the measured clocks (doc/failures.rst, Offset common mode still
-settling from the start-up).
+reads the 30 mismatch samples on the int1 schematic, on which the
+specification defines it, after three clocks of reset, and every sample
+prints a figure.
 
 Model
 -----
@@ -115,7 +114,7 @@ a2                         0.25        0.25         0.25         0.25         ca
 a2 c2                      0.125       0.125        0.125        0.125        cap_cmim of int2, Cs2b / Cf2
 A1 (dB)                    75.84       74.13        76.26        76.72        ota1_dc, lowest over +-0.7 V per side
 tau1 (ns)                  14.01       17.18        12.49        11.72        ota1_loop, phi2 crossover
-SR1, differential (V/us)   18.47       16.69        17.77        20.34        int1_step, twice the slower side
+SR1, differential (V/us)   18.43       16.65        17.74        20.31        int1_step, twice the slower side
 kick k1                    0.867       0.893        0.908        0.811        int1_step, kick_v / step_v
 swing, both (V)            1.399       1.399        1.399        1.399        ota1_dc, walked range
 A2 (dB)                    67.63       66.62        68.37        68.60        ota2_loop, phi2 loop gain over beta2
@@ -148,19 +147,20 @@ phi2 switches and OTA1 thermal (uVrms)   8.2         7.23        6.92         6.
 OTA1 flicker (uVrms)                     6           5.72        5.92         5.92         5.53
 int2, comparator, references (uVrms)     3           3           3            3            3
 total at 105 C (uVrms)                   12.1        11.31       11.09        11.09        11.59
-ideal loop, SQNR (dB)                    97 to 101   100.39      100.39       100.39       101.90
-every block term but noise, SNDR (dB)                101.15      99.71        98.43        100.94
-model, SNDR (dB)                         >= 88       93.76       95.14        94.97        94.27
-tone and level of the peak                           1785 Hz,    1785 Hz,     1785 Hz,     1785 Hz,
-                                                     -1 dBFS     -1 dBFS      -1 dBFS      -2 dBFS
+ideal loop, SQNR (dB)                    97 to 101   97.92       100.39       100.39       100.39
+every block term but noise, SNDR (dB)                101.31      100.28       98.43        98.14
+model, SNDR (dB)                         >= 88       94.40       95.16        94.98        94.77
+tone and level of the peak                           992 Hz,     1785 Hz,     1785 Hz,     1785 Hz,
+                                                     -1 dBFS     -1 dBFS      -1 dBFS      -1 dBFS
 =======================================  ==========  ==========  ===========  ===========  ===========
 
 The last noise term is not simulated and stands at its allocation. The two
 ss corners share their noise figures because the noise bench runs at 105 C
-and 3.0 V at both. Thermal noise sets the peak SNDR at every corner, 5 to
-8 dB below the quantization limit of the loop, and leakage, settling and
-clipping together move the SNDR without noise by at most 2 dB from that of
-the ideal loop. The model takes OTA1's gain as one value, the lowest over
+and 3.0 V at both. Thermal noise sets the peak SNDR at every corner, 3.5 to
+5.6 dB below the ideal loop at the same tone. Leakage, settling and clipping
+together move the SNDR without noise by -2.3 to +3.4 dB from that of the
+ideal loop, because the noise-free figures of a single tone follow the
+pattern of the bitstream, which every parameter moves. The model takes OTA1's gain as one value, the lowest over
 its swing, so its only distortion comes from slew and clipping. The gain
 changes little across the swing (ota1_dc: 74.1 to 76.7 dB at its lowest,
 76.3 to 77.7 dB at mid swing), and that change is not modelled as a

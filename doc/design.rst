@@ -573,39 +573,48 @@ gives a2 = 0.3125 and a2 c2 = 0.0625, and the model reads about -4 dB).
 CPU budget
 ----------
 
-The 256-clock transistor run sets the cost of CI. Each bench below was timed
-with GNU time around `signoff sim` at one corner on the schematic netlists
-(the crossing corners for the block benches, tt_3v3_27c for the rest) on an
-8-thread machine that was running six to eight other simulations, so the
-figures are upper bounds for a run alone. A run counts once per corner, input
-and mismatch sample that its rows hold.
+The 256-clock transistor run sets the cost of CI. The clean-clone run of
+.ci/run at commit 0ea0ebb took 349.7 CPU minutes in `make check` and
+46.7 minutes on eight threads (.ci/run's own figures). signoff records no CPU
+time for each run, so the table below takes each bench's cost from a
+separate run of the same deck with GNU time around `signoff sim` or ngspice,
+as the last column says, on the eight-thread machine with zero to eight
+other simulations running. A run counts once per corner, input and mismatch
+sample that its rows hold. The sum, 339 CPU minutes, falls short of the CI
+figure by what the netlists, the layout, the extraction and the tests take
+and by the crowding of about 28 simulations on eight cores in CI.
 
-=================  ====  ================  ==============  =====================================
+=================  ====  ================  ==============  ===============================================
 bench              runs  CPU min per run   CPU min in all  timed at
-=================  ====  ================  ==============  =====================================
-mod_dc             12    14.4              173             +0.7 FS, tt_3v3_27c 13.9, ss_3v0_m40c 14.4
-startup            7     2.8               19.6            four crossing corners, 2.5 to 2.8
+=================  ====  ================  ==============  ===============================================
+model_match        4     66.8              267.3           four corners, 20 records and the block
+                                                           benches, signoff sim one corner at a time,
+                                                           select pmos at 16u
+startup            7     2.1               14.5            16 runs at four corners with samples
 offset             30    0.52              15.6            tt_3v3_27c, sample 1, int1 schematic
-cmp_offset         10    0.73              7.3             tt_3v3_27c, 10 samples in one signoff sim
-ota1_dc            4     1.3               5.1             tt_3v3_27c 1.27, ss_3v0_105c 1.17
-int1_step          4     0.41              1.6             tt_3v3_27c 0.41, ss_3v0_105c 0.36
-cmp_decide         4     0.87              3.2             four corners, 0.73 to 0.87
+cmp_offset         10    0.67              6.7             tt_3v3_27c, sample 1
+ota1_dc            4     1.3               5.1             tt_3v3_27c, ngspice alone
+int1_step          4     0.41              1.6             tt_3v3_27c, ngspice alone
+cmp_decide         4     0.78              3.1             tt_3v3_27c
 clkgen_phases      4     0.75              3.0             four crossing corners, 0.66 to 0.73
 ota1_loop          4     1.0               4.0             four corners, 0.81 to 1.00
 ota2_loop          4     0.5               2.0             four crossing corners, 0.33 to 0.49
-mod_idd            1     2.1               2.1             tt_3v3_27c
+mod_idd            1     1.8               1.8             four corners in one signoff sim, 7.4 in all
 supply_bounce      4     1.5               6.0             four corners, scratch copies 1.3 to 1.7
 noise              4     0.1               0.4             tt_3v3_27c at 105 C
 bias_op            4     0.04              0.2             four crossing corners
+model_sndr         4     0.8               3.2             tt_3v3_27c, model part alone; its block
+                                                           benches are counted in model_match
+model_loop         1     0.09              0.1             tt_3v3_27c, one signoff sim
 fault (int1)       4     0.41              1.8             int1_step at every corner, rebuild 0.2
-model blocks       4     5.2               21              tt_3v3_27c, model_sndr less its model part
-model_sndr         4     0.8               3.2             tt_3v3_27c, model part alone
-model_match        4     92.9              372             ss_3v0_m40c, five transistor runs
-model_loop         4     0.09              0.4             tt_3v3_27c, one signoff sim
-fault (int2)       4     0.09              0.4             model_loop at every corner
-fault (cmp)        4     0.79              2.8             cmp_decide at every corner
-total in CI                                about 648
-=================  ====  ================  ==============  =====================================
+fault (int2)       1     0.09              0.1             model_loop
+fault (cmp)        4     0.7               2.8             cmp_decide at every corner
+total                                      about 339
+=================  ====  ================  ==============  ===============================================
+
+mod_dc is no longer part of CI. model_match prints the figures of its five
+records for the density, swing and waveform rows, so every operating point
+of the whole modulator is simulated once.
 
 Each 256-clock record was profiled from a copy of the run.sp that signoff
 writes for mod_dc, with ``rusage all`` after its tran line, under GNU time.
@@ -676,6 +685,18 @@ bitstreams run the same four-clock pattern from a different start. The
 density error at 0 FS reads 0.0000 % at every corner in the present records
 (model_match). The present comparator with the
 1 Ohm supply made the same bits as with the pins driven directly.
+
+In the clean-clone sign-off run int2_swing read 0.3557 V (ff_3v6_m40c,
++0.7 FS) against 0.3708 V at commit a9abe81 and 0.3710 V in the model_match
+run with the select pmos at 16u, both at ss_3v0_m40c, -0.7 FS. The two
+records at ss_3v0_m40c, -0.7 FS, with 16u and with 4u agree within 0.52 mV in
+x2 over the first 100 clocks and first differ in bit 141, a near tie. After
+it the record with 16u reaches -0.371 V at clock 146, while the one with 4u
+stays within 0.255 V of zero at every clock end of that record. The largest
+state of one record depends on the pattern that the record happens to run,
+so the swing rows are read over the five inputs of model_match at each
+corner. int1_swing, wave_headroom and int1_side_swing moved by about 1 mV
+or less.
 
 The window profile below counts the accepted points of the first 30.5 us of
 the same deck after the first clock rise that follows reset (18 clocks), by
@@ -807,10 +828,20 @@ tt_3v3_27c ran the block benches once, in model_match, and model_sndr read
 them and printed the same figures. The full model_match was not run.
 
 The whole `make check` of .ci/run on a clean clone with an empty HOME took
-767.6 CPU minutes and 105.4 minutes on eight threads (commit a9abe81),
-against 683.6 CPU minutes and 95 minutes before the supply-bounce bench, the
-common-mode pass of ota1_loop and the fault rebuilt through the layout. It
-stays far above the 300 CPU minutes and 45 minutes aimed at. The 32
-whole-modulator records make up about 500 CPU minutes of it, at 16 to 20 CPU
-minutes each on the full machine, and the attempts at their cost are
-recorded in doc/failures.rst.
+349.7 CPU minutes and 46.7 minutes on eight threads at commit 0ea0ebb,
+against 767.6 and 105.4 at commit a9abe81, mostly because CI holds 20
+whole-modulator records instead of 32. It stays above the 200 CPU minutes
+that CI on two cores allows. The 20 records make up about 250 CPU minutes of
+it, and the attempts at their cost are recorded in doc/failures.rst. In the
+sign-off run the whole-modulator records of model_match took 38 to 41
+minutes of wall time each, all 20 side by side with the other benches on the
+eight cores, against a limit of 60 minutes for the bench.
+
+The model part of model_sndr at tt_3v3_27c read 94.40 dB in that run against
+93.81 dB at commit 6ba41f3. The block benches read the same figures within
+0.5 % except int1_step, whose slew fell from 18.505 to 18.431 V/us and whose
+kick rose from 0.8661 to 0.8671 after the supply and reference current were
+ramped together, and ota2_loop, whose phi1 figures moved with the
+comparator's input load while its phi2 figures, which give A2 and tau2, did
+not. With those two parameters the
+best of the 24 tones moved from 1785 Hz (93.81 dB) to 992 Hz (94.40 dB).

@@ -310,7 +310,10 @@ in its checks and documents.
        (tt_3v3_27c, -0.35 FS), int1 0.7748 V, int2 0.3710 V, headroom
        1.0824 V and int1 side 0.4242 V, against 0.0145 %, 0.7748 V,
        0.3708 V, 1.083 V and 0.4239 V over the three inputs of the earlier
-       CI run; CI holds 20 records instead of 32
+       CI run; in the clean-clone run of .ci/run at 0ea0ebb, with the select
+       pmos at 4u, 0.0194 %, 0.7748 V, 0.3557 V, 1.082 V and 0.4244 V (the
+       int2 peak follows the bit pattern, design page); CI holds 20 records
+       instead of 32, and make check took 349.7 CPU minutes against 767.6
    * - R18
      - without the breakpoint grid no clock generator reached the record
        budget, and even with phase sources in place of clkgen two of the 20
@@ -380,9 +383,9 @@ in its checks and documents.
        cut from 16u to 4u
      - supply_bounce at every corner, cmp_decide at every corner and the
        crossings
-     - 15.1 mV at ff_3v6_m40c (supply_bounce); the chosen select is on
-       within 1.3 ns (ff_3v6_m40c) to 3.7 ns (ss_3v0_105c) of p2d; supply_bounce at the other
-       corners is read in the CI run
+     - 15.1 mV at ff_3v6_m40c and 5.8 mV at the lowest corner
+       (supply_bounce, clean-clone run of .ci/run); the chosen select is on
+       within 1.3 ns (ff_3v6_m40c) to 3.7 ns (ss_3v0_105c) of p2d
    * - L2
      - decision_margin times v to the rise of p2d and reads about 499 ns at
        every corner, so it cannot fail, and the timing rule that the

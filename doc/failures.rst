@@ -866,6 +866,15 @@ Cost of model_match
   after three attempts, and the CPU table of doc/design.rst holds the
   figures.
 
+Model bench judged at every corner
+  The first clean-clone run of .ci/run after model_loop joined the
+  configuration ended SIGNOFF FAIL. signoff refused loop_sqnr because the
+  command read no corner and printed the same figures at each of them, and
+  with that row void the fault int2_cs2b_label could catch nothing. The bench
+  reads the capacitor ratios of the netlist and runs the model with ideal
+  blocks, so no corner bears on it, and its [[bench]] entry now says so with
+  no_corners. Every other row of that run passed.
+
 Overload recovery read at the end of the record
   The first run of make model-long read a recovery of 2676 clocks from
   1.2 FS to 0.5 FS at tt_3v3_27c. The states had been back within the peaks

@@ -43,19 +43,19 @@ the cells.spice of each run holds the flat extracted int1.
 | --- | --- | --- | --- | --- | --- |
 | OTA1 DC gain across +-1 V output (ota1_gain) | >= 60 dB | 74.13 dB | ota1_dc, ss_3v0_105c | int1 extracted, rest schematic | met |
 | OTA1 phase margin (ota1_pm) | >= 60 deg | 81.87 deg | ota1_loop, ff_3v6_m40c | int1 extracted, rest schematic | met |
-| first integrator settling to 0.01 % (int1_settling) | <= 250 ns | 189.5 ns | int1_step, ss_3v0_105c | int1 extracted, rest schematic | met |
-| OTA2 phase margin (ota2_pm) | >= 60 deg | 82.0 deg | ota2_loop, ff_3v6_m40c | schematic | met |
-| output common mode 20 us after power-up (cm_startup) | <= 50 mV | 12.1 mV | startup, ff_3v6_m40c | int1 extracted, rest schematic | met |
-| bit density error, 0 and +-0.7 FS, typical (density_tt) | <= 2 % FS | 0.0024 % | mod_dc, tt_3v3_27c | int1 extracted, rest schematic | met |
-| bit density error, every corner (density) | <= 2 % FS | 0.0145 % | mod_dc, ss_3v0_105c -0.7 FS | int1 extracted, rest schematic | met |
-| first integrator settled-state swing (int1_swing) | <= 1.0 V | 0.7748 V | mod_dc, tt_3v3_27c +0.7 FS | int1 extracted, rest schematic | met |
-| second integrator settled-state swing (int2_swing) | <= 1.0 V | 0.3708 V | mod_dc, ss_3v0_m40c -0.7 FS | int1 extracted, rest schematic | met |
+| first integrator settling to 0.01 % (int1_settling) | <= 250 ns | 190.4 ns | int1_step, ss_3v0_105c | int1 extracted, rest schematic | met |
+| OTA2 phase margin (ota2_pm) | >= 60 deg | 82.57 deg | ota2_loop, tt_3v3_27c | schematic | met |
+| output common mode 20 us after power-up (cm_startup) | <= 50 mV | 12.15 mV | startup, ff_3v6_m40c | int1 extracted, rest schematic | met |
+| bit density error, five inputs from -0.7 to +0.7 FS, typical (density_tt) | <= 2 % FS | 0.0194 % | model_match, tt_3v3_27c -0.35 FS | int1 extracted, rest schematic | met |
+| bit density error, every corner (density) | <= 2 % FS | 0.0194 % | model_match, tt_3v3_27c -0.35 FS (0.0145 to 0.0194 % over the corners) | int1 extracted, rest schematic | met |
+| first integrator settled-state swing (int1_swing) | <= 1.0 V | 0.7748 V | model_match, ff_3v6_m40c +0.7 FS | int1 extracted, rest schematic | met |
+| second integrator settled-state swing (int2_swing) | <= 1.0 V | 0.3557 V | model_match, ff_3v6_m40c +0.7 FS | int1 extracted, rest schematic | met |
 | in-band input-referred noise at 105 C (noise) | <= 15 uVrms | 11.59 uVrms | noise, ff_3v6_m40c | schematic (the row is defined on it) | met, estimated from .noise |
-| supply current at 3.3 V, 27 C (supply_current) | <= 300 uA | 201.1 uA | mod_idd, tt_3v3_27c, 0.26 FS | int1 extracted, rest schematic | met |
-| peak SNDR on the model (sndr) | >= 88 dB | 93.77 dB | model_sndr, tt_3v3_27c (93.77 to 95.14 dB over the corners) | model, block benches with int1 extracted | met |
-| model against transistors, density (model_match) | <= 1.5 % FS | 0.0247 % | model_match, ss_3v0_105c -0.7 FS | model against transistors, int1 extracted | met |
-| untrimmed offset, 3 sigma (offset, stretch) | +-2 mV | 1.940 mV | offset, tt_3v3_27c, 30 mismatch samples | int1 extracted, rest schematic | stretch, met |
-| int1 alone, one-clock step (int1_step, signoff/int1.toml) | 0.49 to 0.51 V | 0.49964 V | int1_alone, tt and ff | extracted by Magic, ideal sources | met |
+| supply current at 3.3 V, 27 C (supply_current) | <= 300 uA | 200.5 uA | mod_idd, tt_3v3_27c, 0.26 FS | int1 extracted, rest schematic | met |
+| peak SNDR on the model (sndr) | >= 88 dB | 94.40 dB | model_sndr, tt_3v3_27c (94.40 to 95.16 dB over the corners) | model, block benches with int1 extracted | met |
+| model against transistors, density (model_match) | <= 1.5 % FS | 0.0247 % | model_match, tt_3v3_27c (0.0125 to 0.0247 % over the corners) | model against transistors, int1 extracted | met |
+| untrimmed offset, 3 sigma (offset, stretch) | +-2 mV | -1.957 mV | offset, tt_3v3_27c, 30 mismatch samples (-1.957 to +1.506 mV) | int1 schematic (the row is defined on it), rest schematic | stretch, met |
+| int1 alone, one-clock step (int1_step, signoff/int1.toml) | 0.49 to 0.51 V | 0.49964 V | int1_alone, tt, ss and ff | extracted by Magic, ideal sources | met |
 
 Rows of the project's own guard the clock phases (non-overlap 8 to 25 ns,
 lead of at least 3 ns, complement skew under 1 ns, no overlap from the supply
@@ -63,34 +63,34 @@ ramp on), the bias (vcmi 0.9 to 1.3 V), the comparator (decision latched at
 least 100 ns before p2d, the chosen DAC select on within 5 ns of p2d and off
 at least 5 ns before p1, no wrong decision at +-1 mV, offset with mismatch),
 the supply bounce through a bond wire (at most 20 mV), the ideal loop with
-the simulated capacitors (at least 95 dB) and the integrator waveforms (at least 0.5 V from either rail, each int1
-output within the +-0.7 V over which ota1_dc measures its gain). The
-waveforms stay at least 1.083 V from either rail and each int1 output within
-0.424 V of vcm. Items not met are listed with their reasons in
-signoff/pending, which CI prints. It holds no row of the specification. The
-planted fault dac_gate_pmos_off makes its slip in the schematic and the
-drawing of int1 alike, so it passes LVS and reaches the extracted int1, where
-int1_settling catches it at the ss corners. The list holds the project's
-own unmet items: one 256-clock record costs about 13 CPU minutes against the
-5 aimed at, so `make check` stays far above 300 CPU minutes and 45 minutes
-on eight threads, and the sweep of `make range` has not been run.
+the simulated capacitors (at least 95 dB) and the integrator waveforms (at
+least 0.5 V from either rail, each int1 output within the +-0.7 V over which
+ota1_dc measures its gain). In the same run the waveforms stay at least
+1.082 V from either rail and each int1 output within 0.424 V of vcm. Items
+not met are listed with their reasons in signoff/pending, which CI prints.
+It holds no row of the specification. The planted fault dac_gate_pmos_off
+makes its slip in the schematic and the drawing of int1 alike, so it passes
+LVS and reaches the extracted int1, where int1_settling catches it at the ss
+corners. The list holds the project's own unmet items: one 256-clock record
+costs about 12 CPU minutes against the 5 aimed at, so `make check` stays
+above the 200 CPU minutes that CI on two cores allows, and the sweep of
+`make range` has not been run.
 
 The top holds its own supply decoupling, about 100 pF of MIM capacitance in
 16 cap_cmim units (0.067 mm2) between avdd and avss, so every bench that
-holds the top simulates it. Through 1 Ohm and 1 nH of bond wire the supply
-bounces by 7.9 to 15.4 mV peak to peak over the corners (supply_bounce in
-the same clean-clone sign-off run, int1 extracted, limit 20 mV).
+holds the top simulates it. The whole-modulator benches drive avdd at the
+pins without a series impedance. Through 1 Ohm and 1 nH of bond wire the
+supply bounces by 5.8 to 15.1 mV peak to peak over the corners
+(supply_bounce in the same clean-clone sign-off run, limit 20 mV).
 
-The clean-clone run of .ci/run at commit a9abe81, with an empty HOME,
-exited 0 with "109 passed, 0 failed", signoff/int1.toml and
-signoff/mahsigma.toml both ending SIGNOFF PASS. `make check` took
-767.6 CPU minutes and 105.4 minutes on eight threads, far above the
-300 CPU minutes and 45 minutes aimed at, because the 32 whole-modulator
-records (12 of mod_dc, 20 of model_match) each cost about 13 CPU minutes
-alone and 16 to 20 with the machine full. The crossings of supply,
-temperature and process outside the four corners are in doc/crossings.rst,
-and the cost of each bench and the profile of a record are in the CPU
-budget of doc/design.rst.
+The clean-clone run of .ci/run at commit 0ea0ebb, with an empty HOME,
+exited 0 with "151 passed, 0 failed", signoff/int1.toml and signoff/mahsigma.toml both
+ending SIGNOFF PASS. `make check` took 349.7 CPU minutes and 46.7 minutes
+on eight threads, above the 200 CPU minutes aimed at, because the 20
+whole-modulator records of model_match each cost about 12 CPU minutes. The
+crossings of supply, temperature and process outside the four corners are in
+doc/crossings.rst, and the cost of each bench and the profile of a record
+are in the CPU budget of doc/design.rst.
 
 ## Layout
 
