@@ -86,6 +86,81 @@ Whole input range
 0.1 FS at the four corners of the specification and the four crossing
 corners, 136 records in one ``signoff sim`` of crossings/crossings.toml, and
 writes their table to build/range.rst (scripts/range.tcl). A run that stops
-keeps its row with the time of the stop. At about 9 CPU minutes a record
-alone and more with the machine shared, the sweep needs about 20 to 30 CPU
-hours, so it has not been run, and no figure of it is given here.
+keeps its row with the time of the stop.
+
+It was run once at the four corners of the specification only, for the 14
+inputs that model_match does not run (``make range`` with RANGE_CORNERS set
+to the four corners and RANGE_INPUTS without -0.7, 0 and +0.7 FS), eight
+records at a time, int1 extracted, at commit 0ea0ebb. The inputs of
+model_match (-0.7, -0.35, 0, +0.35 and +0.7 FS) are in the sign-off run. The
+four crossing corners were not run, because at about 12 CPU minutes a record
+their 68 records did not fit beside the sign-off run. Of the 56 records 55
+completed and met every limit, with the density error at most 0.0388 % of FS
+(ss_3v0_105c, +0.8 FS), int1 at most 0.850 V, int2 at most 0.562 V and the
+waveforms at least 1.054 V from either rail. The record at ss_3v0_m40c, +0.8
+FS stopped at 3.03 us, in the bias start-up (doc/failures.rst, Stop at
+ss_3v0_m40c, +0.8 FS in the input sweep). The limits are those of the corner
+rows: density error at most 2 % of FS, settled states at most 1.0 V, and at
+least 0.5 V from either rail. The table below is the build/range.rst of that
+run.
+
+=================  ======  ==================  =========  =========  =============
+corner             input   density error (FS)  int1 peak  int2 peak  wave headroom
+=================  ======  ==================  =========  =========  =============
+ff_3v6_m40c        -0.80   0.0145 %            0.700 V    0.312 V    1.145 V
+ff_3v6_m40c        -0.60   0.0073 %            0.500 V    0.131 V    1.231 V
+ff_3v6_m40c        -0.50   0.0000 %            0.500 V    0.140 V    1.223 V
+ff_3v6_m40c        -0.40   0.0194 %            0.600 V    0.212 V    1.164 V
+ff_3v6_m40c        -0.30   0.0097 %            0.549 V    0.193 V    1.181 V
+ff_3v6_m40c        -0.20   0.0097 %            0.400 V    0.125 V    1.246 V
+ff_3v6_m40c        -0.10   0.0048 %            0.401 V    0.150 V    1.237 V
+ff_3v6_m40c        +0.10   0.0073 %            0.398 V    0.148 V    1.240 V
+ff_3v6_m40c        +0.20   0.0024 %            0.400 V    0.148 V    1.246 V
+ff_3v6_m40c        +0.30   0.0097 %            0.548 V    0.190 V    1.183 V
+ff_3v6_m40c        +0.40   0.0048 %            0.600 V    0.211 V    1.166 V
+ff_3v6_m40c        +0.50   0.0000 %            0.625 V    0.215 V    1.161 V
+ff_3v6_m40c        +0.60   0.0194 %            0.700 V    0.250 V    1.131 V
+ff_3v6_m40c        +0.80   0.0145 %            0.850 V    0.562 V    1.070 V
+ss_3v0_105c        -0.80   0.0145 %            0.700 V    0.311 V    1.129 V
+ss_3v0_105c        -0.60   0.0194 %            0.598 V    0.196 V    1.161 V
+ss_3v0_105c        -0.50   0.0000 %            0.500 V    0.155 V    1.201 V
+ss_3v0_105c        -0.40   0.0170 %            0.600 V    0.212 V    1.141 V
+ss_3v0_105c        -0.30   0.0097 %            0.525 V    0.181 V    1.169 V
+ss_3v0_105c        -0.20   0.0024 %            0.300 V    0.125 V    1.271 V
+ss_3v0_105c        -0.10   0.0073 %            0.375 V    0.139 V    1.223 V
+ss_3v0_105c        +0.10   0.0073 %            0.375 V    0.141 V    1.223 V
+ss_3v0_105c        +0.20   0.0024 %            0.400 V    0.125 V    1.221 V
+ss_3v0_105c        +0.30   0.0097 %            0.525 V    0.181 V    1.169 V
+ss_3v0_105c        +0.40   0.0048 %            0.600 V    0.211 V    1.141 V
+ss_3v0_105c        +0.50   0.0121 %            0.625 V    0.187 V    1.138 V
+ss_3v0_105c        +0.60   0.0194 %            0.700 V    0.250 V    1.110 V
+ss_3v0_105c        +0.80   0.0388 %            0.850 V    0.561 V    1.054 V
+ss_3v0_m40c        -0.80   0.0024 %            0.700 V    0.311 V    1.129 V
+ss_3v0_m40c        -0.60   0.0194 %            0.598 V    0.197 V    1.163 V
+ss_3v0_m40c        -0.50   0.0000 %            0.500 V    0.155 V    1.203 V
+ss_3v0_m40c        -0.40   0.0048 %            0.600 V    0.212 V    1.144 V
+ss_3v0_m40c        -0.30   0.0097 %            0.549 V    0.191 V    1.159 V
+ss_3v0_m40c        -0.20   0.0024 %            0.300 V    0.125 V    1.273 V
+ss_3v0_m40c        -0.10   0.0073 %            0.375 V    0.143 V    1.224 V
+ss_3v0_m40c        +0.10   0.0073 %            0.375 V    0.143 V    1.223 V
+ss_3v0_m40c        +0.20   0.0024 %            0.400 V    0.125 V    1.222 V
+ss_3v0_m40c        +0.30   0.0097 %            0.549 V    0.192 V    1.159 V
+ss_3v0_m40c        +0.40   0.0170 %            0.600 V    0.211 V    1.143 V
+ss_3v0_m40c        +0.50   0.0000 %            0.625 V    0.187 V    1.140 V
+ss_3v0_m40c        +0.60   0.0194 %            0.700 V    0.270 V    1.112 V
+ss_3v0_m40c        +0.80   stopped at 3.03 us
+tt_3v3_27c         -0.80   0.0145 %            0.700 V    0.312 V    1.140 V
+tt_3v3_27c         -0.60   0.0073 %            0.598 V    0.196 V    1.174 V
+tt_3v3_27c         -0.50   0.0000 %            0.500 V    0.155 V    1.213 V
+tt_3v3_27c         -0.40   0.0170 %            0.600 V    0.212 V    1.154 V
+tt_3v3_27c         -0.30   0.0097 %            0.549 V    0.190 V    1.170 V
+tt_3v3_27c         -0.20   0.0024 %            0.300 V    0.125 V    1.283 V
+tt_3v3_27c         -0.10   0.0073 %            0.375 V    0.142 V    1.236 V
+tt_3v3_27c         +0.10   0.0073 %            0.398 V    0.150 V    1.226 V
+tt_3v3_27c         +0.20   0.0024 %            0.497 V    0.174 V    1.187 V
+tt_3v3_27c         +0.30   0.0024 %            0.525 V    0.180 V    1.183 V
+tt_3v3_27c         +0.40   0.0170 %            0.600 V    0.211 V    1.155 V
+tt_3v3_27c         +0.50   0.0000 %            0.625 V    0.216 V    1.151 V
+tt_3v3_27c         +0.60   0.0194 %            0.700 V    0.250 V    1.122 V
+tt_3v3_27c         +0.80   0.0218 %            0.850 V    0.561 V    1.065 V
+=================  ======  ==================  =========  =========  =============

@@ -774,6 +774,21 @@ Cost of the 256-clock record, three more attempts
   on 30 us can still stop a record. The record cost stays listed in
   signoff/pending with its best figure.
 
+Stop at ss_3v0_m40c, +0.8 FS in the input sweep
+  In the input sweep of make range at the four corners, mod_dc at
+  ss_3v0_m40c, +0.8 FS stopped at 3.0265 us with "timestep too small,
+  trouble with node inp", 26.5 ns after the clock fall at 3.0 us, while the
+  bias is still starting and reset holds the loop. Records at other inputs
+  and with other numerics stopped at the same instant before (attempt 3
+  above, KLU and the trimmed grid at ss_3v0_m40c, +-0.35 FS). In the start-up
+  the ramp current of clkgen is still low, so its non-overlap ramp crosses
+  later than in the running clock, and 26.5 ns after the edge falls between
+  the grid's breakpoints at 25.0 and 28.0 ns, just past its fine window,
+  which steps every 0.75 ns up to 25 ns after each edge. That is the lead,
+  not yet proven. The mend to try is a fine window that covers
+  the later crossings of the start-up, proved on every record. The stop is
+  listed in signoff/pending, and the run was not repeated.
+
 Decoupling in the top
   The 100 pF that mod_dc placed across avdd and avss at the pins was a bench
   element, while mod_idd and startup had none. It is now part of the IP, 16

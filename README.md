@@ -74,7 +74,9 @@ LVS and reaches the extracted int1, where int1_settling catches it at the ss
 corners. The list holds the project's own unmet items: one 256-clock record
 costs about 12 CPU minutes against the 5 aimed at, so `make check` stays
 above the 200 CPU minutes that CI on two cores allows, and the sweep of
-`make range` has not been run.
+`make range` has been run at the four corners alone, where one of its 56
+records (ss_3v0_m40c, +0.8 FS) stopped in the bias start-up
+(doc/crossings.rst).
 
 The top holds its own supply decoupling, about 100 pF of MIM capacitance in
 16 cap_cmim units (0.067 mm2) between avdd and avss, so every bench that
