@@ -784,7 +784,7 @@ Stop at ss_3v0_m40c, +0.8 FS in the input sweep
   the ramp current of clkgen is still low, so its non-overlap ramp crosses
   later than in the running clock, and 26.5 ns after the edge falls between
   the grid's breakpoints at 25.0 and 28.0 ns, just past its fine window,
-  which steps every 0.75 ns up to 25 ns after each edge. That is the lead,
+  which steps every 0.75 ns up to 25 ns after each edge. That is the likely cause,
   not yet proven. The mend to try is a fine window that covers
   the later crossings of the start-up, proved on every record. The stop is
   listed in signoff/pending, and the run was not repeated.
