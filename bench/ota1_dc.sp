@@ -2,7 +2,7 @@ ota1_dc OTA1 gain across the output swing, from an integrator walk with the real
 
 * supply, ground and bias reference
 * supply and reference ramp up over 2.2 us, as in the whole-modulator benches: stepped from
-* zero, the bias start-up stopped at ff_3v6_m40c with "timestep too small" at ibias
+* zero, the bias start-up of int1_step stopped at ff_3v6_m40c with "timestep too small" at ibias
 vsupply avdd 0 pwl(0 0 2.2u {vdd})
 vground avss 0 0
 iref 0 ibias pwl(0 0 2.2u 5u)

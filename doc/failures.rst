@@ -932,6 +932,15 @@ Bias start-up stopped by a stepped supply
 Comparator logic
 ----------------
 
+Supply step of the select gates
+  The select gates and drivers of the comparator of 40 transistors first had
+  pmos of 16u. At each edge of p2d they drew a 3.6 mA peak from avdd, more
+  than clkgen's 2.0 mA, and supply_bounce read 18.1 mV at ff_3v6_m40c
+  against its limit of 20 mV (signoff sim). The pmos are now 4u, which still
+  turn the chosen select on within 1.3 to 3.7 ns of p2d (cmp_decide, four
+  corners), and the bounce reads 15.1 mV there (clean-clone run of .ci/run
+  at 0ea0ebb).
+
 Operating point lost with the reset pull-down on the tail node
   With the logic after the StrongARM cut to 40 transistors, cmp_decide at
   ff_3v6_m40c found no operating point: gmin stepping, source stepping and the

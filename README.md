@@ -25,9 +25,10 @@ The sizing of every block is derived in doc/design.rst.
 
 ## Results
 
-The figures below come from `signoff run signoff/mahsigma.toml`, run by
-.ci/run on a clean clone, at the four corners of the specification: tt_3v3_27c, ss_3v0_105c, ss_3v0_m40c and
-ff_3v6_m40c. Each figure is the worst over the corners and inputs that the
+The figures below come from `signoff run signoff/mahsigma.toml` (and the
+last row from `signoff run signoff/int1.toml`), run by .ci/run on a clean
+clone at commit 0ea0ebb, at the four corners of the specification:
+tt_3v3_27c, ss_3v0_105c, ss_3v0_m40c and ff_3v6_m40c. Each figure is the worst over the corners and inputs that the
 row covers. The datasheet, doc/datasheet.rst, gives every row at each corner
 with the noise and SNDR budget and the main plots. int1 is drawn (see Layout
 below), and the models configuration names its layout, so every bench that
