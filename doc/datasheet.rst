@@ -222,10 +222,15 @@ integrator passes 1.0 V, the limit of int2_swing, at 0.89 FS (1.07 V), so
 inputs of up to +-0.88 FS keep every state inside the swing rows. Full-scale
 inputs beyond that are outside the operating range.
 
-Overload recovery was run at tt_3v3_27c: 1.2 FS for 1024 clocks, which
-drives both states into their swing, then 0.5 FS. Both states were back
-within 10 % of the peaks of an undisturbed 0.5 FS run (0.687 V and 0.235 V)
-32 clocks after the step and stayed there for the rest of the 4096-clock
-record, so the modulator needs no reset after an overload. The margin is
-needed because, with noise, the pattern of one input reaches a little past
-its own earlier peaks later in a record.
+Overload recovery was run on the model at tt_3v3_27c: 1.2 FS for 1024
+clocks, which drives both states into their swing, then 0.5 FS. Both states
+were back within 10 % of the peaks of an undisturbed 0.5 FS run (0.687 V and
+0.235 V) 32 clocks after the step and stayed there for the rest of the
+4096-clock record. The margin is needed because, with noise, the pattern of
+one input reaches a little past its own earlier peaks later in a record.
+The 32 clocks are the model's figure alone. The model clips both states at
+1.40 V, while in the circuit the OTA outputs go to the rails in an overload,
+so there is more to unwind. A whole-modulator transient on transistors at
+tt_3v3_27c, run once outside the benches of ``make check``, found the states
+still outside those bounds 32 clocks after the step: on transistors they take
+longer to return. The loop returns without a reset.
